@@ -96,18 +96,28 @@ Xphi2d_pa phi2d_mid late3 vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xphi2d_pb phi2d phi2_b phi2d_mid vdd sg13_lv_pmos w=4u l=0.13u
 Xphi2d_na phi2d late3 vss vss sg13_lv_nmos w=1u l=0.13u
 Xphi2d_nb phi2d phi2_b vss vss sg13_lv_nmos w=1u l=0.13u
-* 40 fF: the eight DAC units' high-side gates and the wire, and the strobe gate
+* 40 fF: the eight DAC units' high-side gates and the wire
 Xphi2d_b_p phi2d_b phi2d vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xphi2d_b_n phi2d_b phi2d vss vss sg13_lv_nmos w=1u l=0.13u
 
-* strobe = not clock, not phi1 and not phi2d: rises after phi1 falls, falls when phi2d
-* rises. clock_b holds it low through the rising clk edge, where phi2d falls first.
+* end of the strobe: the same third delay read at a low threshold, so the strobe falls a
+* few nanoseconds after phi2d rises and the comparator reset never shares a time step
+* with the DAC plates going to the references
+* strong NMOS, weak PMOS: trips late on the falling delay3, 3 ns after phi2d at fast_cold
+* and 8 ns at slow_hot
+Xsharpen4_p soft4_b delay3 vdd vdd sg13_lv_pmos w=0.4u l=0.5u
+Xsharpen4_n soft4_b delay3 vss vss sg13_lv_nmos w=1.5u l=0.5u
+Xsteepen4_p late4 soft4_b vdd vdd sg13_lv_pmos w=1u l=0.2u
+Xsteepen4_n late4 soft4_b vss vss sg13_lv_nmos w=0.5u l=0.2u
+
+* strobe = not clock, not phi1 and the fourth late clock: rises after phi1 falls, falls
+* after phi2d rises. clock_b holds it low through the rising clk edge, where delay3 resets.
 * 1.5 um NMOS because three are in series; the PMOS only lift the strobe inverter
 Xstrobe_b_pa strobe_b phi1_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xstrobe_b_pb strobe_b phi2d_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xstrobe_b_pb strobe_b late4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xstrobe_b_pc strobe_b clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xstrobe_b_na strobe_b phi1_b strobe_b_mid1 vss sg13_lv_nmos w=1.5u l=0.13u
-Xstrobe_b_nb strobe_b_mid1 phi2d_b strobe_b_mid2 vss sg13_lv_nmos w=1.5u l=0.13u
+Xstrobe_b_nb strobe_b_mid1 late4 strobe_b_mid2 vss sg13_lv_nmos w=1.5u l=0.13u
 Xstrobe_b_nc strobe_b_mid2 clock_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 * 120 fF: reset PMOS and tails of the eight comparators, and the wire
 Xstrobe_p strobe strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u
