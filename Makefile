@@ -1,12 +1,14 @@
 # Chexel: build, sign-off run, product tests and review runs
 
 PYTHON ?= python3
+# Python with the klayout module, for the drawn core
+PYTHON_EXE ?= python3
 COSIM := build/cosim/chexel_cosim.so
 RTL := rtl/chexel_control.sv
 
-.PHONY: all build signoff test review count conv256 quantizer-check crossed bitstreams clean
+.PHONY: all build layout layout-png signoff test review count conv256 quantizer-check crossed bitstreams clean
 
-all: signoff
+all: layout signoff
 
 build: $(COSIM)
 
@@ -15,6 +17,15 @@ build/cosim/%.so: rtl/%.v $(RTL)
 	mkdir -p build/cosim/$*
 	cd build/cosim/$* && ngspice -b vlnggen ../../../rtl/$*.v ../../../$(RTL) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	mv build/cosim/$*/$*.so $@
+
+layout: build/gds/integrator_ota.gds
+
+build/gds/integrator_ota.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py
+
+# doc/integrator_ota_layout.png, committed with this generator
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 signoff: build
 	signoff run signoff/chexel.toml
