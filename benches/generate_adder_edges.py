@@ -20,17 +20,6 @@ for n in range(cycles):
     v1.append(v1[n] + a1*(u - (d[n]-4)*0.15))
 edge = 0.5
 start = 10.0
-def pulse(rise, fall, invert=False, first=False):
-    # one PWL over all cycles, levels 0 and vdd
-    lo, hi = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    pts = ["0 %s" % (hi if first else lo)]
-    if first:
-        pts += ["%gn %s" % (start-5, hi), "%gn %s" % (start-5+edge, lo)]
-    for n in range(cycles):
-        t0 = start + n*T
-        pts += ["%gn %s" % (t0+rise, lo), "%gn %s" % (t0+rise+edge, hi),
-                "%gn %s" % (t0+fall, hi), "%gn %s" % (t0+fall+edge, lo)]
-    return "PWL(" + " ".join(pts) + ")"
 def level_steps(values, at, fmt):
     # value[n] valid from cycle n-1 + at (value[0] from the start)
     pts = ["0 %s" % fmt(values[0])]
@@ -69,12 +58,11 @@ a("V1n_source v1n_source 0 " + level_steps(v1[:cycles], 250, lambda v: "{vcm - %
 a("R1p v1p_source v1p 200")
 a("R1n v1n_source v1n 200")
 a("")
-a("* phases after a 5 ns reset: phi1 2 to 185 ns, phi1e 2 to 183 ns, phi2 190 to 380 ns, 0.5 ns edges, 50 ohm")
-for name, rise, fall in (("phi1", 2, 185), ("phi1e", 2, 183), ("phi2", 190, 380)):
-    a("V%s %s_source 0 %s" % (name, name, pulse(rise, fall, first=(name == "phi2"))))
-    a("V%s_b %s_b_source 0 %s" % (name, name, pulse(rise, fall, invert=True, first=(name == "phi2"))))
-    a("R%s %s_source %s 50" % (name, name, name))
-    a("R%s_b %s_b_source %s_b 50" % (name, name, name))
+a("* phases from the clock generator, clk through 50 ohm; phi1 rises about 6 ns after clk")
+a("Vclk clk_source 0 pulse(0 {vdd} %gn 0.5n 0.5n %gn %gn)" % (start - 6, T/2 - 0.5, T))
+a("Rclk clk_source clk 50")
+a("Xphases vdd 0 clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b phi2e phi2e_b strobe strobe_b")
+a("+ clock_phases")
 a("")
 a("* control from the logic, changed in phi2 (300 ns) for the next cycle, 200 ohm")
 onoff = lambda b: "{vdd}" if b else "0"
@@ -83,10 +71,10 @@ a("Vping ping_source 0 " + level_steps([(n+1) % 2 for n in range(cycles)], 300, 
 a("Rnc nc_source nc_enable 200")
 a("Rping ping_source ping 200")
 a("")
-a("* latch outputs: d[n] appears 3 ns after the strobe of cycle n")
+a("* latch outputs: d[n] appears about 3 ns after the strobe of cycle n")
 for k in range(8):
     bits = [0] + [1 if d[n] > k else 0 for n in range(cycles-1)]
-    a("Vtherm%d therm%d_source 0 %s" % (k, k, level_steps(bits, 188, onoff)))
+    a("Vtherm%d therm%d_source 0 %s" % (k, k, level_steps(bits, 198, onoff)))
     a("Rtherm%d therm%d_source therm%d 200" % (k, k, k))
 a("")
 a("Xadder vdd 0 vinp vinn v1p v1n vrefp vrefn vcm ib phi1 phi1_b phi1e phi1e_b phi2 phi2_b")
@@ -97,14 +85,12 @@ a("* vcm gates, which the modulator shares with the integrator")
 a("Xboot_vcm1 vdd 0 phi1 vcm g_vcm1 bootstrap")
 a("Xboot_vcm2 vdd 0 phi2 vcm g_vcm2 bootstrap")
 a("")
-a("* quantizer load: the eight comparators on their ladder, strobed 185 to 205 ns, and the wiring")
+a("* quantizer load: the eight comparators on their ladder, on the generated strobe, and the wiring")
 a(".include $ROOT/cells/quantizer.spice")
 for name, val in (("ladder_top", "{vrefp}"), ("ladder_bottom", "{vrefn}")):
     a("V%s_source %s_source 0 %s" % (name, name, val))
     a("R%s %s_source %s 10" % (name, name, name))
     a("C%s %s 0 1n" % (name, name))
-a("Vstrobe strobe_source 0 " + pulse(185, 205, first=True))
-a("Rstrobe strobe_source strobe 50")
 a("Xquantizer vdd 0 qp qn ladder_top ladder_bottom strobe " + " ".join("therm_q%d" % k for k in range(8)) + " quantizer")
 a("Cwire_p qp 0 28f")
 a("Cwire_n qn 0 28f")
@@ -116,7 +102,7 @@ a(".ic v(xadder.xota.cmc)=0.6 v(qp)={vcm} v(qn)={vcm}")
 a("")
 a(".control")
 a("set noaskquit")
-a("save v(qp) v(qn) v(vinp) v(vinn) v(v1p) v(v1n) v(vrefp) v(vrefn) v(sump)")
+a("save v(qp) v(qn) v(vinp) v(vinn) v(v1p) v(v1n) v(vrefp) v(vrefn) v(sump) v(strobe) v(phi1e) v(vdd)")
 a("tran 0.5n %gn" % (start + cycles*T))
 a("let q_diff = v(qp) - v(qn)")
 a("let u_diff = v(vinp) - v(vinn)")
@@ -124,16 +110,18 @@ a("let v1_diff = v(v1p) - v(v1n)")
 a("let step_diff = v(vrefp) - v(vrefn)")
 a("compose nc values " + " ".join(str(x) for x in nc))
 a("compose held values 4 " + " ".join(str(x) for x in d[:-1]))
+a("let half = v(vdd)[0]/2")
 a("let error_max = 0")
 a("let q_previous = 0")
 a("let n = 0")
 a("while n < %d" % cycles)
-a("  let strobe = n*%gn + %gn" % (T, start + 185.0))
-a("  let open = n*%gn + %gn" % (T, start + 182.5))
-a("  meas tran q_now find q_diff at=$&strobe")
-a("  meas tran u_now find u_diff at=$&open")
-a("  meas tran v1_now find v1_diff at=$&open")
-a("  meas tran step_now find step_diff at=$&open")
+a("  let count = n + 1")
+a("  meas tran strobe_time when v(strobe)=$&half rise=$&count")
+a("  meas tran open_time when v(phi1e)=$&half fall=$&count")
+a("  meas tran q_now find q_diff at=$&strobe_time")
+a("  meas tran u_now find u_diff at=$&open_time")
+a("  meas tran v1_now find v1_diff at=$&open_time")
+a("  meas tran step_now find step_diff at=$&open_time")
 a("  let q_equation = u_now/2 + v1_now*17/16")
 a("  let nc_now = nc[n]")
 a("  let held_now = held[n]")

@@ -68,6 +68,7 @@ of each block's list.
 | Output common mode at 0.94 V in cycle 1 | 25 fF CMFB refresh capacitors need about 16 cycles | 55 fF refresh capacitors |
 | 2.5 mV on Cfa after reset | the first stage's slow differential memory drove current into the phi2 output short | a first-stage equalizer switch on phi2 |
 | q off by 67 mV at the strobe | the bootstrap cell discharged its boost capacitor while the gate was still high, which dragged the passed node | see the bootstrap entry below |
+| review_adder_edges stopped with "timestep too small" at 2.356 us, at the phi1 edge of cycle 6, before the noise-coupling cycles | its phases and strobe were ideal sources with 0.5 ns edges, so phi1, phi1e and the bootstrap inputs switched in one instant | the bench takes every phase and the strobe from clock_phases on a clk source, as the converter does; its 13 cycles run, 0.559 mV at typical against 0.3 mV (R4 open) |
 
 ## Quantizer, bias and clock phases
 
