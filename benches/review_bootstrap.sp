@@ -1,10 +1,15 @@
 bootstrap cell: bottom plate and every terminal pair through every edge, at three passed levels
 
-.param period=390.625n ton=185n
+.param period=390.625n
 
 Vsupply vdd 0 {vdd}
-Vclock clock 0 pulse(0 {vdd} 10n 1n 1n {ton-1n} {period})
-Rclock clock phase 200
+* The cells take phi1 from the clock generator, whose driver also carries their gate charge
+* in the converter.
+Vclock clock 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2 - 0.5n} {period})
+Rclock clock clk 50
+Xphases vdd 0 clk phase phase_line_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b phi2e phi2e_b strobe
++ strobe_b clock_phases
+Cwire_phase phase 0 30f
 
 * one cell passing its level into eight 4u/0.13u switches
 .subckt bench_leg vdd phase level_set

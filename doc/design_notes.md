@@ -105,3 +105,4 @@ of each block's list.
 | The passed node was dragged down at turn-off (vinp from 0.72 to 0.44 V, an adder summing node to -0.1 V) | Xbottom discharged the boost capacitor while the gate was still high, so Xlevel pulled the level node with it | a strong gate pull-down (Xguard, Xoff 4/0.13 um) and a weak bottom-plate release (Xbottom 0.3/0.5 um): the switch is off before the plate moves |
 | With every edge checked (review_bootstrap), the bottom plate reaches -501 mV at fast_cold and -464 mV at slow_cold, and a device pair sees 1699 and 1515 mV | at turn-on the gate draws its charge from the boost capacitor before Xlevel conducts, at turn-off Xguard pulls the gate down while Xtop still joins it to the capacitor, and a vdd-gated cascode sees level plus a threshold | open (first attempt: a latch floating between the plates, flipped through a small capacitor, overshot its control node by 1.6 to 1.9 V) |
 | Second attempt: gate discharged through a top-gated guard over a vdd-gated cascode into the phase line, a bottom-plate capacitor and a 6 um top-plate charger gave 1322 and 1091 mV and a bottom plate of 0 and -7 mV in review_bootstrap, but clamped phi1 at 0.16 V inside the converter | the discharge and precharge path runs into the phase line, and with the bottom plate still grounded it shorts the phase driver of clock_phases, which review_bootstrap stands in for with a 200 ohm source | reverted to the first cell; the bench must drive the phase from the clock_phases driver before a third attempt |
+| review_bootstrap drove its three cells from a 200 ohm source with 1 ns edges, which hid the second attempt's clamp of phi1 | a quiet stand-in for the phase driver | the bench takes phi1 from clock_phases; the first cell then gives -504 and -483 mV on the bottom plate and 1730 and 1557 mV of pair stress at fast_cold and slow_cold (was -501, -464, 1699 and 1515 mV) |
