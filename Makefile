@@ -18,12 +18,15 @@ build/cosim/%.so: rtl/%.v $(RTL)
 	cd build/cosim/$* && ngspice -b vlnggen ../../../rtl/$*.v ../../../$(RTL) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	mv build/cosim/$*/$*.so $@
 
-layout: build/gds/integrator_ota.gds
+GDS := build/gds/integrator_ota.gds build/gds/integrator_dac.gds build/gds/bias.gds
 
-build/gds/integrator_ota.gds: layout/core.py
+layout: $(GDS)
+
+# one run of the script writes every cell
+$(GDS) &: layout/core.py
 	$(PYTHON_EXE) layout/core.py
 
-# doc/integrator_ota_layout.png, committed with this generator
+# doc/integrator_ota_layout.png and doc/integrator_dac_layout.png, committed with this generator
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 

@@ -136,7 +136,8 @@ class Device:
     area (right when mirrored).
     """
 
-    def __init__(self, name, model, w, l, ng, nets, route=None, stub=None, mirror=False):
+    def __init__(self, name, model, w, l, ng, nets, route=None, stub=None, mirror=False, height=None,
+                 gate_drop=0.0, inset=0.0):
         self.name = name
         self.model = model
         self.w = w
@@ -149,7 +150,9 @@ class Device:
         self.mirror = mirror
         self.pitch = l + 0.38
         self.width = ng * self.pitch + 0.3
-        self.height = w / ng
+        self.height = height or w / ng
+        self.gate_drop = gate_drop
+        self.inset = inset
         self.x = 0.0
 
     @property
@@ -172,7 +175,7 @@ class Device:
         return {
             "S": (self.x + self.local_x(source_x), -0.45),
             "D": (self.x + self.local_x(drain_x), h + 0.95),
-            "G": (self.x + self.local_x(-0.55), h + 0.30),
+            "G": (self.x + self.local_x(-0.55), h + 0.30 - self.gate_drop),
         }
 
     def draw(self, drawing, base):
@@ -191,18 +194,19 @@ class Device:
 
         # gate bar and contact
         last_gate = (self.ng - 1) * self.pitch + 0.34 + self.l
-        rect(POLY, -0.75, h + 0.12, last_gate, h + 0.42)
-        rect(CONT, -0.63, h + 0.19, -0.47, h + 0.35)
-        rect(M1, -0.8, h + 0.05, -0.3, h + 0.55, self.nets["G"])
+        g = h - self.gate_drop
+        rect(POLY, -0.75, g + 0.12, last_gate, g + 0.42)
+        rect(CONT, -0.63, g + 0.19, -0.47, g + 0.35)
+        rect(M1, -0.8, g + 0.05, -0.3, g + 0.55, self.nets["G"])
 
         # source strips down, drain strips up
         sources = [self.strip(i) for i in range(0, self.ng + 1, 2)]
         drains = [self.strip(i) for i in range(1, self.ng + 1, 2)]
         for x in sources:
-            rect(M1, x - 0.08, -0.45, x + 0.08, 0.0, self.nets["S"])
+            rect(M1, x - 0.08, -0.45, x + 0.08, self.inset, self.nets["S"])
         rect(M1, sources[0] - 0.2, -0.6, sources[-1] + 0.2, -0.3, self.nets["S"])
         for x in drains:
-            rect(M1, x - 0.08, h, x + 0.08, h + 0.95, self.nets["D"])
+            rect(M1, x - 0.08, h - self.inset, x + 0.08, h + 0.95, self.nets["D"])
         rect(M1, drains[0] - 0.2, h + 0.8, drains[-1] + 0.2, h + 1.1, self.nets["D"])
 
     def requests(self):
@@ -497,16 +501,466 @@ def draw_ota(drawing):
     return height
 
 
-def build_ota(path):
+# channel router shared by the DAC and the bias
+
+# When all three terminals of a switch leave on one side, the source stub moves left and the
+# drain stub right to clear the pads of the other terminals.
+SAME_SIDE = {"S": 0.05, "D": 0.76}
+TRACK_GAP = 0.6
+
+
+def pack_tracks(intervals):
+    """Left-edge packing of (left, right, net) intervals onto as few tracks as possible."""
+    ends = []
+    slot = {}
+    for left, right, net in sorted(intervals):
+        for index, end in enumerate(ends):
+            if end + TRACK_GAP <= left:
+                ends[index] = right
+                slot[net] = index
+                break
+        else:
+            slot[net] = len(ends)
+            ends.append(right)
+    return slot, len(ends)
+
+
+class Block:
+    """Rows, channels and fixed spaces stacked bottom to top, joined by side trunks."""
+
+    def __init__(self, drawing, ports):
+        self.drawing = drawing
+        self.ports = ports
+        self.parts = []
+        self.requests = []  # (net, channel, x, kind, key, local y)
+        self.base = {}
+        self.track_y = {}
+
+    def row(self, key, items, channel, metal):
+        self.parts.append(("row", key, items))
+        kind = "m2" if metal == 2 else "m4"
+        for item in items:
+            for net, _, (x, y) in item.requests():
+                self.requests.append((net, channel, x, kind, key, y))
+
+    def channel(self, name):
+        self.parts.append(("channel", name, None))
+
+    def space(self, key, height):
+        self.parts.append(("space", key, height))
+
+    def riser(self, net, channel, x, key, local_y):
+        """A Metal4 riser from a point the caller connects to a track."""
+        self.requests.append((net, channel, x, "riser", key, local_y))
+
+    def route(self):
+        drawing = self.drawing
+
+        # trunks for nets in more than one channel
+        channels_of = {}
+        xs_of = {}
+        for net, channel, x, *_ in self.requests:
+            channels_of.setdefault(net, set()).add(channel)
+            xs_of.setdefault(net, []).append(x)
+        xs = [request[2] for request in self.requests]
+        left_edge = min(xs) - 2.0
+        right_edge = max(xs) + 2.0
+        centre = (left_edge + right_edge) / 2
+        trunk_nets = sorted(net for net, found in channels_of.items() if len(found) > 1)
+        left = [net for net in trunk_nets if sum(xs_of[net]) / len(xs_of[net]) < centre]
+        right = [net for net in trunk_nets if net not in left]
+        trunk_x = {}
+        for index, net in enumerate(left):
+            trunk_x[net] = left_edge - index * TRUNK_PITCH
+        for index, net in enumerate(right):
+            trunk_x[net] = right_edge + index * TRUNK_PITCH
+
+        # track assignment per channel
+        extents = {}
+        for net, channel, x, *_ in self.requests:
+            extents.setdefault((net, channel), []).append(x)
+        for (net, channel), values in extents.items():
+            if net in trunk_x:
+                values.append(trunk_x[net])
+        slots = {}
+        counts = {}
+        for name in [part[1] for part in self.parts if part[0] == "channel"]:
+            intervals = [(min(values) - PAD / 2, max(values) + PAD / 2, net)
+                         for (net, channel), values in extents.items() if channel == name]
+            slot, count = pack_tracks(intervals)
+            counts[name] = count
+            for net, index in slot.items():
+                slots[(net, name)] = index
+
+        # vertical placement
+        y = 0.0
+        for kind, key, content in self.parts:
+            if kind == "row":
+                y += 1.1
+                self.base[key] = y
+                y += max(item.height for item in content) + 1.6
+            elif kind == "channel":
+                self.base[key] = y
+                y += 0.6 + max(counts[key], 1) * TRACK_PITCH + 0.4
+            else:
+                self.base[key] = y
+                y += content
+        for (net, channel), index in slots.items():
+            self.track_y[(net, channel)] = self.base[channel] + 0.8 + index * TRACK_PITCH
+
+        # devices and stubs
+        for kind, key, content in self.parts:
+            if kind == "row":
+                for item in content:
+                    item.draw(drawing, self.base[key])
+        for net, channel, x, kind, key, local_y in self.requests:
+            y0 = self.base[key] + local_y
+            y1 = self.track_y[(net, channel)]
+            if kind == "m2":
+                drawing.via(x, y0, 1, 2, net)
+                drawing.wire(M2, x, min(y0, y1), x, max(y0, y1), STUB_WIDTH, net)
+                drawing.via(x, y1, 2, 3, net)
+            else:
+                if kind == "m4":
+                    drawing.via(x, y0, 1, 4, net)
+                drawing.wire(M4, x, min(y0, y1), x, max(y0, y1), STUB_WIDTH, net)
+                drawing.via(x, y1, 3, 4, net)
+
+        # trunks and tracks
+        for net, x in trunk_x.items():
+            ys = [self.track_y[(net, channel)] for channel in channels_of[net]]
+            drawing.wire(M4, x, min(ys), x, max(ys), TRUNK_WIDTH, net)
+            for value in ys:
+                drawing.via(x, value, 3, 4, net)
+        for (net, channel), values in extents.items():
+            drawing.wire(M3, min(values) - PAD / 2, self.track_y[(net, channel)],
+                         max(values) + PAD / 2, self.track_y[(net, channel)], TRACK_WIDTH, net)
+
+        # port labels, loose pins for ports that nothing inside uses
+        labelled = set()
+        order = [part[1] for part in self.parts if part[0] == "channel"]
+        for (net, channel), values in sorted(extents.items(), key=lambda item: order.index(item[0][1])):
+            if net in self.ports and net not in labelled:
+                drawing.label(net, min(values), self.track_y[(net, channel)])
+                labelled.add(net)
+        spare_x = min(list(trunk_x.values()) + [left_edge]) - 2.0
+        for index, net in enumerate(port for port in self.ports if port not in labelled):
+            pin_y = 1.0 + index * 2.0
+            drawing.rect(M3, spare_x - 0.5, pin_y - 0.5, spare_x + 0.5, pin_y + 0.5, net)
+            drawing.label(net, spare_x, pin_y)
+        return y
+
+
+def nwell_over(drawing, rows, bases):
+    """One NWell over PMOS rows placed next to each other."""
+    items = [item for row in rows for item in row]
+    low = min(bases) - 0.9
+    high = max(base + max(item.height for item in row) + 1.6 for row, base in zip(rows, bases))
+    drawing.rect(NWELL, min(item.x for item in items) - 1.2, low,
+                 max(item.x + item.width for item in items) + 1.2, high)
+
+
+# integrator_dac
+
+DAC_PORTS = (["vdd", "vss", "vinp", "vinn", "vrefp", "vrefn", "vcmi", "sump", "sumn", "outp", "outn",
+              "phi1", "phi1_b", "phi1e", "phi1e_b", "phi2", "phi2_b", "phi2d", "phi2d_b", "reset",
+              "g_inp", "g_inn", "g_reset"] + [f"sel{i}" for i in range(8)])
+
+UNIT_C = 9.08
+CAP_PITCH_X = UNIT_C + 8.0
+CAP_SPACE = UNIT_C + 2.2
+CAP_COLUMNS = 13
+CAP_ROWS = 7
+
+
+def switch(model, name, w, d, g, s):
+    return Device(name, model, w, 0.13, 1, {"D": d, "G": g, "S": s}, stub=dict(SAME_SIDE))
+
+
+def unit_devices(index):
+    """NMOS and PMOS switches of one sampling unit, in row order."""
+    def local(net):
+        return f"xunit{index}_{net}"
+
+    bp, bn, sel = f"bp{index}", f"bn{index}", f"sel{index}"
+    selb, high, high_b, low, low_b = (local(net) for net in ("selb", "high", "high_b", "low", "low_b"))
+    hmid, lmid = local("hmid"), local("lmid")
+    n = [
+        switch("nmos", "xinp", 1, bp, "g_inp", "vinp"),
+        switch("nmos", "xrpn", 1, bp, low, "vrefn"),
+        switch("nmos", "xbufn", 0.3, selb, sel, "vss"),
+        switch("nmos", "xhn1", 0.3, high, "phi2d_b", "vss"),
+        switch("nmos", "xhn2", 0.3, high, selb, "vss"),
+        switch("nmos", "xhin", 4, high_b, high, "vss"),
+        switch("nmos", "xln1", 0.6, low_b, "phi2d", lmid),
+        switch("nmos", "xln2", 0.6, lmid, selb, "vss"),
+        switch("nmos", "xlin", 4, low, low_b, "vss"),
+        switch("nmos", "xrnn", 1, bn, high, "vrefn"),
+        switch("nmos", "xinn", 1, bn, "g_inn", "vinn"),
+    ]
+    p = [
+        switch("pmos", "xrpp", 2, bp, high_b, "vrefp"),
+        switch("pmos", "xbufp", 0.6, selb, sel, "vdd"),
+        switch("pmos", "xhp1", 1.2, hmid, "phi2d_b", "vdd"),
+        switch("pmos", "xhp2", 1.2, high, selb, hmid),
+        switch("pmos", "xhip", 1, high_b, high, "vdd"),
+        switch("pmos", "xlp1", 0.6, low_b, "phi2d", "vdd"),
+        switch("pmos", "xlp2", 0.6, low_b, selb, "vdd"),
+        switch("pmos", "xlip", 1, low, low_b, "vdd"),
+        switch("pmos", "xrnp", 2, bn, low_b, "vrefp"),
+    ]
+    return n, p
+
+
+def cap_plan():
+    """Net pair (top, bottom) of every array position, row by row from the bottom; None is a dummy.
+
+    We fill the inner 5 x 11 positions in quads, each mirrored left to right and turned about
+    the centre. A Cf quad holds two Cfp and two Cfn, and a unit quad holds cp and cn of two
+    units. The middle column and the outer ring are dummies.
+    """
+    inner_rows, inner_columns = CAP_ROWS - 2, CAP_COLUMNS - 2
+    inner = [[None] * inner_columns for _ in range(inner_rows)]
+    cfp, cfn = ("sump", "outp"), ("sumn", "outn")
+    unit_quads = {(1, 1): (0, 1), (1, 3): (2, 3), (0, 2): (4, 5), (0, 4): (6, 7)}
+    last_row, last_column = inner_rows - 1, inner_columns - 1
+    for row in range(2):
+        for column in range(5):
+            if (row, column) in unit_quads:
+                first, second = unit_quads[(row, column)]
+                nets = [("topp", f"bp{first}"), ("topn", f"bn{first}"),
+                        ("topp", f"bp{second}"), ("topn", f"bn{second}")]
+            else:
+                nets = [cfp, cfn, cfp, cfn]
+            inner[row][column] = nets[0]
+            inner[row][last_column - column] = nets[1]
+            inner[last_row - row][last_column - column] = nets[2]
+            inner[last_row - row][column] = nets[3]
+    # The middle row holds 5 Cfp and 5 Cfn, which can't balance exactly. This split leaves
+    # each Cf side 1/17 of a column pitch off centre.
+    for column in range(5):
+        left, right = (cfp, cfn) if column in (0, 3, 4) else (cfn, cfp)
+        inner[2][column] = left
+        inner[2][last_column - column] = right
+    plan = [[None] * CAP_COLUMNS for _ in range(CAP_ROWS)]
+    for row in range(inner_rows):
+        for column in range(inner_columns):
+            plan[row + 1][column + 1] = inner[row][column]
+    return plan
+
+
+def draw_dac(drawing):
+    block = Block(drawing, DAC_PORTS)
+
+    # switch rows: units 0 to 3 below, units 4 to 7 and the array switches above
+    rows = {"n_low": [], "p_low": [], "p_high": [], "n_high": []}
+    for index in range(8):
+        n, p = unit_devices(index)
+        suffix = "low" if index < 4 else "high"
+        rows["n_" + suffix] += [Tap("ptap1", "vss")] + n
+        rows["p_" + suffix] += [Tap("ntap1", "vdd")] + p
+    rows["n_high"] += [
+        Tap("ptap1", "vss"),
+        switch("nmos", "xtop_p_cm", 4, "topp", "phi1e", "vcmi"),
+        switch("nmos", "xtop_p_sum", 4, "topp", "phi2", "sump"),
+        switch("nmos", "xrst_sum", 2, "sump", "reset_on", "sumn"),
+        switch("nmos", "xtop_n_sum", 4, "topn", "phi2", "sumn"),
+        switch("nmos", "xtop_n_cm", 4, "topn", "phi1e", "vcmi"),
+        switch("nmos", "xrst_out", 2, "outp", "g_reset", "outn"),
+        switch("nmos", "xrst_inv1n", 4, "reset_b", "reset", "vss"),
+        switch("nmos", "xrst_inv2n", 4, "reset_on", "reset_b", "vss"),
+    ]
+    rows["p_high"] += [
+        Tap("ntap1", "vdd"),
+        switch("pmos", "xrst_inv1p", 1, "reset_b", "reset", "vdd"),
+        switch("pmos", "xrst_inv2p", 1, "reset_on", "reset_b", "vdd"),
+    ]
+    for name in rows:
+        rows[name].append(Tap("ptap1" if name.startswith("n") else "ntap1",
+                              "vss" if name.startswith("n") else "vdd"))
+        pack(rows[name], 0.0)
+    for name, side in (("n_low", "above"), ("p_low", "below"), ("p_high", "above"), ("n_high", "below")):
+        for item in rows[name]:
+            item.route = {"S": side, "D": side, "G": side} if isinstance(item, Device) else side
+
+    # capacitor array, centred over the switch rows
+    switch_width = max(row_width(row) for row in rows.values())
+    array_width = (CAP_COLUMNS - 1) * CAP_PITCH_X + UNIT_C
+    array_x = (switch_width - array_width) / 2
+    plan = cap_plan()
+
+    def column_x(column):
+        return array_x + column * CAP_PITCH_X
+
+    tab_y = 1.1 + UNIT_C / 2
+
+    # stack, bottom to top
+    # The NMOS rows use Metal2 stubs and the PMOS rows Metal4, because both enter the same
+    # channel from opposite sides and may share an x.
+    block.row("n_low", rows["n_low"], "switch_low", 2)
+    block.channel("switch_low")
+    block.row("p_low", rows["p_low"], "switch_low", 4)
+    block.row("p_high", rows["p_high"], "switch_high", 4)
+    block.channel("switch_high")
+    block.row("n_high", rows["n_high"], "switch_high", 2)
+    block.space("gap", 1.0)
+    block.space("cap0", CAP_SPACE)
+    for row in range(1, CAP_ROWS):
+        if row < CAP_ROWS - 1:
+            block.channel(f"array{row}")
+        block.space(f"cap{row}", CAP_SPACE)
+        for column in range(CAP_COLUMNS):
+            nets = plan[row][column]
+            if nets is None:
+                continue
+            top, bottom = nets
+            x = column_x(column)
+            block.riser(bottom, f"array{row}", x - 2.6, f"cap{row}", tab_y)
+            block.riser(top, f"array{row}", x + UNIT_C + 3.51, f"cap{row}", tab_y)
+    # the dummies reach vss through the lower left corner
+    block.riser("vss", "array1", column_x(0) - 2.6, "cap0", tab_y)
+    block.route()
+
+    # capacitors, their tabs and the vias at the start of each riser
+    cell = drawing.pcell("cmim", {"w": f"{UNIT_C:g}u", "l": f"{UNIT_C:g}u"})
+    for row in range(CAP_ROWS):
+        base = block.base[f"cap{row}"] + 1.1
+        y = base + UNIT_C / 2
+        for column in range(CAP_COLUMNS):
+            x = column_x(column)
+            top, bottom = plan[row][column] or ("vss", "vss")
+            drawing.place(cell, x, base)
+            drawing.rect(M5, x - 3.2, y - 0.5, x - 0.6, y + 0.5, bottom)
+            drawing.rect(TM1, x + UNIT_C - 1.0, y - 0.82, x + UNIT_C + 4.5, y + 0.82)
+            drawing.square(TV1, x + UNIT_C + 3.51, y, 0.42)
+            drawing.square(M5, x + UNIT_C + 3.51, y, 0.82, top)
+            if plan[row][column] is None:
+                drawing.rect(M5, x + UNIT_C, y - 0.41, x + UNIT_C + 3.92, y + 0.41, "vss")
+            else:
+                drawing.via(x - 2.6, y, 4, 5, bottom)
+                drawing.via(x + UNIT_C + 3.51, y, 4, 5, top)
+    drawing.via(column_x(0) - 2.6, block.base["cap0"] + tab_y, 4, 5, "vss")
+
+    # dummy ring and middle column tied together on Metal5
+    first_y = block.base["cap0"] + tab_y
+    last_y = block.base[f"cap{CAP_ROWS - 1}"] + tab_y
+    for y in (first_y, last_y):
+        drawing.rect(M5, column_x(0) - 3.2, y - 0.5, column_x(CAP_COLUMNS - 1) + UNIT_C + 3.92, y + 0.5, "vss")
+    for column in (0, CAP_COLUMNS // 2, CAP_COLUMNS - 1):
+        x = column_x(column) - 2.0
+        drawing.rect(M5, x - 0.5, first_y, x + 0.5, last_y, "vss")
+
+    nwell_over(drawing, [rows["p_low"], rows["p_high"]], [block.base["p_low"], block.base["p_high"]])
+
+
+# bias
+
+BIAS_PORTS = ["vdd", "vss", "ib_integrator", "ib_adder", "vcmi"]
+
+
+def draw_bias(drawing):
+    block = Block(drawing, BIAS_PORTS)
+    side = {"S": 0.05}
+
+    def nmos_at(name, w, l, d, g, s):
+        return Device(name, "nmos", w, l, 1, {"D": d, "G": g, "S": s}, stub=dict(side),
+                      route={"S": "below", "D": "below", "G": "below"})
+
+    def pmos_at(name, w, l, d, g, s, **options):
+        return Device(name, "pmos", w, l, 1, {"D": d, "G": g, "S": s}, stub=dict(side),
+                      route={"S": "above", "D": "above", "G": "above"}, **options)
+
+    nmos_row = [
+        Tap("ptap1", "vss", route="below"),
+        nmos_at("xcore_n1", 2, 2, "bias_n", "bias_n", "vss"),
+        nmos_at("xcore_n2", 8, 2, "bias_p", "bias_n", "degen"),
+        nmos_at("xsink_integrator", 4, 2, "ib_integrator", "bias_n", "vss"),
+        nmos_at("xsink_adder", 4, 2, "ib_adder", "bias_n", "vss"),
+        Tap("ptap1", "vss", route="below"),
+        nmos_at("xfollower_sink", 4, 2, "vcmi", "bias_n", "vss"),
+        nmos_at("xfollower", 4, 1, "vdd", "replica_g", "vcmi"),
+        nmos_at("xreplica_n", 2, 1, "replica_g", "replica_g", "replica_s"),
+        nmos_at("xstart_sense", 1, 1, "kick", "bias_n", "vss"),
+        nmos_at("xstart_kick", 0.5, 0.5, "bias_p", "kick", "vss"),
+        Tap("ptap1", "vss", route="below"),
+    ]
+    # The 0.15 um wide load has a 0.3 um dogbone active with contacts that stop short of its
+    # edge, so its strips reach into the active and its gate bar sits lower.
+    start_load = pmos_at("xstart_load", 0.15, 20, "kick", "vss", "vdd", height=0.3, gate_drop=0.04, inset=0.05)
+    start_load.pitch = 20.44
+    start_load.width = 20.74
+    pmos_row = [
+        Tap("ntap1", "vdd", route="above"),
+        pmos_at("xcore_p1", 2, 2, "bias_n", "bias_p", "vdd"),
+        pmos_at("xcore_p2", 2, 2, "bias_p", "bias_p", "vdd"),
+        pmos_at("xreplica_p", 2, 2, "replica_g", "bias_p", "vdd"),
+        Tap("ntap1", "vdd", route="above"),
+        start_load,
+        Tap("ntap1", "vdd", route="above"),
+    ]
+    pack(nmos_row, 0.0)
+    pack(pmos_row, 0.0)
+
+    # poly resistors lie flat below the NMOS row, rotated from the PCell's vertical form
+    resistors = [("xcore_r", 50.0, "degen", "vss"), ("xreplica_r", 105.0, "replica_s", "vss")]
+    resistor_x = [1.0, 2.5]
+    resistor_pitch = 3.0
+    for index, (name, length, first, second) in enumerate(resistors):
+        local_y = 1.0 + index * resistor_pitch + 0.25
+        block.riser(first, "low", resistor_x[index] - 0.28, "resistors", local_y)
+        block.riser(second, "low", resistor_x[index] + length + 0.28, "resistors", local_y)
+
+    # decoupling capacitors above the PMOS row
+    capacitors = [("xdecouple", 57.0, "vcmi"), ("xdecouple_g", 10.0, "replica_g")]
+    cap_x = []
+    x = 4.0
+    for name, size, top in capacitors:
+        cap_x.append(x)
+        block.riser("vss", "high", x - 2.6, "capacitors", 1.1 + size / 2)
+        block.riser(top, "high", x + size + 3.51, "capacitors", 1.1 + size / 2)
+        x += size + 9.0
+
+    block.space("resistors", 1.0 + len(resistors) * resistor_pitch)
+    block.channel("low")
+    block.row("nmos", nmos_row, "low", 2)
+    block.row("pmos", pmos_row, "high", 2)
+    block.channel("high")
+    block.space("capacitors", max(size for _, size, _ in capacitors) + 2.2)
+    block.route()
+
+    for index, (name, length, first, second) in enumerate(resistors):
+        y = block.base["resistors"] + 1.0 + index * resistor_pitch
+        cell = drawing.pcell("rppd", {"w": "0.5u", "l": f"{length:g}u", "b": "0"})
+        x = resistor_x[index]
+        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R270, db.DVector(x, y + 0.5))))
+        drawing.via(x - 0.28, y + 0.25, 1, 4, first)
+        drawing.via(x + length + 0.28, y + 0.25, 1, 4, second)
+
+    for (name, size, top), x in zip(capacitors, cap_x):
+        base = block.base["capacitors"] + 1.1
+        y = base + size / 2
+        cell = drawing.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"})
+        drawing.place(cell, x, base)
+        drawing.rect(M5, x - 3.2, y - 0.5, x - 0.6, y + 0.5, "vss")
+        drawing.via(x - 2.6, y, 4, 5, "vss")
+        drawing.rect(TM1, x + size - 1.0, y - 0.82, x + size + 4.5, y + 0.82)
+        drawing.square(TV1, x + size + 3.51, y, 0.42)
+        drawing.square(M5, x + size + 3.51, y, 0.82, top)
+        drawing.via(x + size + 3.51, y, 4, 5, top)
+
+    nwell_over(drawing, [pmos_row], [block.base["pmos"]])
+
+
+def build_cell(name, draw, path):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell("integrator_ota")
+    top = layout.create_cell(name)
     drawing = Drawing(layout, top)
-    draw_ota(drawing)
+    draw(drawing)
     shorts = drawing.check_shorts()
     box = top.dbbox()
-    print(f"integrator_ota: {box.width():.2f} x {box.height():.2f} um, "
+    print(f"{name}: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2, {shorts} shorts")
     layout.write(path)
     return shorts
@@ -515,7 +969,9 @@ def build_ota(path):
 def main():
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
-    shorts = build_ota(os.path.join(out, "integrator_ota.gds"))
+    shorts = build_cell("integrator_ota", draw_ota, os.path.join(out, "integrator_ota.gds"))
+    shorts += build_cell("integrator_dac", draw_dac, os.path.join(out, "integrator_dac.gds"))
+    shorts += build_cell("bias", draw_bias, os.path.join(out, "bias.gds"))
     return 1 if shorts else 0
 
 

@@ -1,4 +1,4 @@
-"""Writes doc/integrator_ota_layout.png from build/gds/integrator_ota.gds (make layout-png)."""
+"""Writes doc/CELL_layout.png for the drawn core from build/gds (make layout-png)."""
 
 import os
 
@@ -6,8 +6,9 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-view = lay.LayoutView()
-view.load_layout(os.path.join(ROOT, "build", "gds", "integrator_ota.gds"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(os.path.join(ROOT, "doc", "integrator_ota_layout.png"), 600, 548)
+for cell, width, height in (("integrator_ota", 600, 548), ("integrator_dac", 800, 572)):
+    view = lay.LayoutView()
+    view.load_layout(os.path.join(ROOT, "build", "gds", cell + ".gds"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.path.join(ROOT, "doc", cell + "_layout.png"), width, height)
