@@ -36,8 +36,8 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
      - ``review_switches`` and ``review_bootstrap`` at slow_cold print Ron times C of the
        integrator's boosted switches (worst 0.85 ns against 25 ns) and the gate drive at 0.3, 0.6
        and 0.9 V (at least 987 mV). The adder's boosted switches are not in the switch bench yet.
-       Since R17 the bootstrap bench checks every device pair through every edge, and the 1080 mV
-       stress target at slow_cold is missed (1515 mV, open).
+       Since R17 the bootstrap bench checks every device pair through every edge, with phi1 from
+       the clock generator, and the 1080 mV stress target at slow_cold is missed (1557 mV, open).
    * - R3
      - Shorting Cf in reset pulls the summing nodes towards 0.46 V and starves the PMOS pair's tail
        for four cycles at slow_cold.
@@ -45,7 +45,7 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
      - Reset shorts the summing nodes together and the outputs together (the output short is
        boosted). Cf keeps its common-mode charge.
      - ``conv_start`` at slow_cold starts with the integrator outputs at the rails and prints the
-       summing-node common mode of cycles 1 to 5 against vcmi: at most 33 mV (``make review`` in
+       summing-node common mode of cycles 1 to 5 against vcmi: at most 29.4 mV (``make review`` in
        CI, aim 50 mV).
    * - R4
      - A holding capacitor released at the strobe takes the comparator kickback and the new
@@ -53,8 +53,10 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
      - serious
      - The holding capacitor, Cff1, Cff2 and the noise-coupling DAC open on phi1e, before the
        strobe, and the noise-coupling drive is gated with phi1e.
-     - ``review_adder_edges`` prints the error of q at each strobe across both nc_enable edges:
-       1.7 mV against 0.1 mV, open.
+     - ``review_adder_edges`` prints the error of q at each strobe across both nc_enable edges,
+       with its phases and strobe from the clock generator: 0.559 mV against 0.3 mV at typical,
+       open. The linear cycles are 0.13 to 0.22 mV off, the first three noise-coupling cycles
+       -0.35 to -0.56 mV.
    * - R5
      - With thresholds off by up to 18 mV and a1 = 0.8 the integrator reached 338 mV and the adder
        421 mV, outside the ranges of the gain rows.
@@ -123,14 +125,13 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        q or of the taps. No switch touches q or a tap while the latch runs. The tap decoupling and
        the input filters are gone.
      - conv_start prints ``decision_errors`` (cycles whose d differs from q at the strobe by more
-       than 18 mV): 7 of 7 with the first comparator, 0 at slow_cold with this one, and 0 at
-       typical before the adder's compensation was changed for R15. With that change conv_start at
-       typical stops at 4.902 us (see R19).
+       than 18 mV): 7 of 7 with the first comparator, 0 at typical and at slow_cold with this
+       one.
        The quantizer bench searches each threshold at a q common mode of 0.52 and 0.6 V from a
        stand-in for the adder's closed-loop output impedance, and prints the shift (under 1 mV).
        The run that compares the stand-in with the transistor adder
-       (``review_quantizer_adder``, ``make quantizer-check``) takes about an hour a corner and
-       has not finished (open).
+       (``review_quantizer_adder``, ``make quantizer-check``, phases from the clock generator and
+       ib from the bias cell) takes about an hour a corner and is not in CI (open).
    * - R14
      - The DWA pointer moved sel on the rising clk edge while phi2 and phi2d were still high, so
        v1 lost 0.17 to 0.31 mV a cycle, about 820 ppm at +40%.
@@ -141,7 +142,7 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        back-to-back conversions in both modes (sel only at the falling edge or with therm,
        nc_enable, ping, code and done only at the rising edge), and fails on the rising-edge
        pointer. conv_start prints the worst per-cycle error of v1 against the ideal recursion:
-       0.01 mV at typical (target 0.01 mV) before the adder compensation change, 0.024 mV at slow_cold.
+       0.01 mV at typical (target 0.01 mV) and 0.024 mV at slow_cold.
    * - R15
      - The adder's margin was measured with a 100 fF stand-in. With the quantizer it is 42 deg at
        14 MHz with noise coupling off.
@@ -168,7 +169,8 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        (0 and -7 mV) and came within 11 mV of the stress limit, but sinks its gate charge into the
        phase line and clamped phi1 at 0.16 V inside the converter, so the first cell stays.
      - ``review_bootstrap`` checks every terminal pair of every device through every edge at
-       fast_cold and slow_cold: bottom plate -501 and -464 mV, worst pair 1699 and 1515 mV (open).
+       fast_cold and slow_cold, with phi1 from the clock generator: bottom plate -504 and -483 mV,
+       worst pair 1730 and 1557 mV (open).
    * - R18
      - The OTA and noise benches fed 10 uA and 0.25 V from ideal sources.
      - serious
@@ -193,10 +195,11 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
      - The comparators reset at the end of phi2, so their kick landed on the adder after its reset
        and the summing nodes started phi1 at 0.18 V.
      - minor
-     - The strobe falls with phi2d, 7 to 18 ns after phi2 rises, while the adder is in reset.
+     - The strobe falls early in phi2, while the adder is in reset, from its own tap of the third
+       delay, 3 to 8 ns after phi2d rises (12 to 32 ns after phi2 over the four corners).
      - ``review_clock`` prints ``strobe_fall_after_phi2_ns`` at every corner and conv_start the
-       adder summing-node common mode at the start of phi1: 0.287 V at slow_cold and 0.283 V at
-       typical before the stop of R19 (0.21 V with the first clock generator).
+       adder summing-node common mode at the start of phi1: 0.283 V at typical and 0.287 V at
+       slow_cold (0.21 V with the first clock generator).
    * - R21
      - 1.5 M evaluations a cycle would miss the CI target once CI is loaded.
      - serious
