@@ -20,25 +20,22 @@ Cladder_top ladder_top 0 1n
 Vladder_bottom_source ladder_bottom_source 0 {vrefn}
 Rladder_bottom ladder_bottom_source ladder_bottom 10
 Cladder_bottom ladder_bottom 0 1n
-Iib ib 0 10u
+* ib from the bias cell; the integrator's sink draws through its own diode
+Xbias vdd 0 ib_integrator ib vcmi bias
+Xintegrator_diode ib_integrator ib_integrator vdd vdd sg13_lv_pmos w=4u l=1u
 
-* Cycles of 390.625 ns: phi1 0.5 to 185 ns, phi1e to 183 ns, strobe 185 to 215 ns, phi2 190 to
-* 380 ns, 0.5 ns edges. Cycles 0 and 1 settle the adder, cycle k + 2 decides near threshold k.
+* Cycles of 390.625 ns from the clock generator: clk rises 6 ns before each cycle and falls at
+* about 189 ns, so phi1 rises near 0 ns and the strobe near 193 ns at typical. The run starts in
+* phi2, so cycle 1 has the first strobe. Cycles 0 and 1 settle the adder, cycle k + 2 decides
+* near threshold k.
 .param period=390.625n
-Vphi1 phi1_source 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 184n {period})
-Rphi1 phi1_source phi1 50
-Vphi1_b phi1_b_source 0 pulse({vdd} 0 0.5n 0.5n 0.5n 184n {period})
-Rphi1_b phi1_b_source phi1_b 50
-Vphi1e phi1e_source 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 182n {period})
-Rphi1e phi1e_source phi1e 50
-Vphi1e_b phi1e_b_source 0 pulse({vdd} 0 0.5n 0.5n 0.5n 182n {period})
-Rphi1e_b phi1e_b_source phi1e_b 50
-Vphi2 phi2_source 0 pulse(0 {vdd} 190n 0.5n 0.5n 189.5n {period})
-Rphi2 phi2_source phi2 50
-Vphi2_b phi2_b_source 0 pulse({vdd} 0 190n 0.5n 0.5n 189.5n {period})
-Rphi2_b phi2_b_source phi2_b 50
-Vstrobe strobe_source 0 pulse(0 {vdd} 185n 0.5n 0.5n 30n {period})
-Rstrobe_adder strobe_source strobe_adder 100
+Vclk clk_source 0 pulse(0 {vdd} {period - 6.5n} 0.5n 0.5n {period/2 - 0.5n} {period})
+Rclk clk_source clk 50
+Xphases vdd 0 clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b phi2e phi2e_b strobe_adder
++ strobe_adder_b clock_phases
+
+* the stand-in's quantizer is strobed as in benches/quantizer.sp, at the typical strobe time
+Vstrobe strobe_source 0 pulse(0 {vdd} 193n 0.5n 0.5n 30n {period})
 Rstrobe_standin strobe_source strobe_standin 100
 Vnc nc_enable 0 0
 Vping ping 0 {vdd}
@@ -123,19 +120,21 @@ Xload5 vdd s5 therm_load
 Xload6 vdd s6 therm_load
 Xload7 vdd s7 therm_load
 
-* The first operating point is taken in phi1 with the CMFB near its working point.
+* The first operating point is taken in phi2 with the CMFB near its working point.
 .option rshunt=1e12
 .ic v(xadder.xota.cmc)=0.6 v(qp)={vcm} v(qn)={vcm}
 
 .control
 set num_threads=1
-save v(qp) v(qn) v(sp) v(sn) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
+save v(strobe_adder) v(qp) v(qn) v(sp) v(sn) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 
 * Each side bisects its own command over +/-24 mV in six steps, and its threshold is the mean
-* of the q measured 1 ns before the strobe at its last command on either side.
+* of the q measured 1 ns before its strobe at its last command on either side. The adder side
+* reads its decision 60 ns after its strobe, from the set-reset hold.
 let nominal = vector(8)*0.075 - 0.2625
 let supply = @vdd[dc]
+let half = supply/2
 let period = 390.625n
 let stop = 10*period
 let low_adder = nominal - 0.024
@@ -174,8 +173,12 @@ while step lt 6
   let common_sum = 0
   let comparator = 0
   while comparator lt 8
-    let before = floor(((comparator + 2)*period + 184n)/0.5n)
-    let decide = floor(((comparator + 2)*period + 212n)/0.5n)
+    let count = comparator + 2
+    meas tran strobe_time when v(strobe_adder)=$&half rise=$&count
+    let before = floor((strobe_time - 1n)/0.5n)
+    let decide = floor((strobe_time + 60n)/0.5n)
+    let before_standin = floor(((comparator + 2)*period + 192n)/0.5n)
+    let decide_standin = floor(((comparator + 2)*period + 220n)/0.5n)
     let common_sum = common_sum + common_adder[before]
     let adder_out = v(therm$&comparator)
     let standin_out = v(s$&comparator)
@@ -186,12 +189,12 @@ while step lt 6
       let low_adder[comparator] = command_adder[comparator]
       let q_low_adder[comparator] = q_adder[before]
     end
-    if standin_out[decide] gt 0.5*supply
+    if standin_out[decide_standin] gt 0.5*supply
       let high_standin[comparator] = command_standin[comparator]
-      let q_high_standin[comparator] = q_standin[before]
+      let q_high_standin[comparator] = q_standin[before_standin]
     else
       let low_standin[comparator] = command_standin[comparator]
-      let q_low_standin[comparator] = q_standin[before]
+      let q_low_standin[comparator] = q_standin[before_standin]
     end
     let comparator = comparator + 1
   end

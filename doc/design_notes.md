@@ -97,6 +97,7 @@ of each block's list.
 | The quantizer bench printed `decision = ...`, which the sign-off run reads as a figure | a `meas` prints its name and value | decisions read from a linearized vector |
 | A threshold transient took 55 s | a 0.2 ns print step also caps the time step | `tran 1n 960n 0 5n`, about 30 s |
 | The adder's phase margin fell to 41.9 deg with the new comparators on its outputs (strobe low, plates tracking q) | eight comparators put their q plates on the adder outputs | Cc from 186 to about 240 fF and the nulling resistor from 10 to 15 kohm: 50.8 to 62.4 deg over the four corners |
+| The adder-driven threshold search (review_quantizer_adder) never finished a corner in an hour | ideal phase sources with simultaneous 0.5 ns edges and an ideal 10 uA bias | phases and strobe from clock_phases and ib from the bias cell; slow_cold then finished in about an hour and reads the negative thresholds 2.1 to 3.3 mV further out than the stand-in does (open, R13) |
 
 ## Bootstrap
 
