@@ -182,15 +182,16 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        edges.
      - blocker
      - ``chgtol=1e-16 klu`` and ``xtrtol=7`` in the conv decks. clock_phases has no RC delay into
-       a logic threshold (54 MOS against 70, strobe falls early in phi2), the two vcm bootstrap
+       a logic threshold (58 MOS against 70, strobe falls early in phi2), the two vcm bootstrap
        cells are shared by the integrator and the adder, and the DAC and adder network are hand
        written with unit subcircuits.
-     - conv benches print ``iterations_per_cycle`` and ``evaluations_per_cycle``: 3.3 M at typical
-       and slow_cold (903 MOS, 3640 and 3710 iterations) against 1.3 M, open. The stops are not
-       gone: conv128 stopped at typical (32.245 us), slow_cold (49.044 us) and fast_cold
-       (10.364 us) and conv_start at typical (4.902 us), every time 12 to 21 ns after the falling
-       clk edge, where phi2d rises and the strobe falls together (open, doc/design_notes.md).
-       conv128 at slow_hot finished: 45.4 ppm, 40 CPU seconds a cycle.
+     - conv benches print ``iterations_per_cycle`` and ``evaluations_per_cycle``: 3.42 M at
+       typical and 3.47 M at slow_cold (907 MOS, 3769 and 3826 iterations) against 1.3 M, open
+       after three recorded attempts (doc/design_notes.md). The stops moved with the strobe: every
+       stop came where phi2d rose and the strobe fell together, so the strobe now falls 3 to 8 ns
+       later. conv_start at typical and conv128 at slow_cold and fast_cold then ran through
+       (88.5 and 103.5 ppm), slow_hot converted as before (45.4 ppm), and conv128 at typical stops
+       at 8.035 us as the strobe falls, which leaves the comparator reset itself (open).
    * - R20
      - The comparators reset at the end of phi2, so their kick landed on the adder after its reset
        and the summing nodes started phi1 at 0.18 V.
@@ -204,7 +205,7 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
      - 1.5 M evaluations a cycle would miss the CI target once CI is loaded.
      - serious
      - The count is taken on an 8-cycle run at typical, slow_cold and fast_cold (``make count``).
-     - conv_start prints ``evaluations_per_cycle`` at typical and slow_cold in CI (3.3 M at both);
+     - conv_start prints ``evaluations_per_cycle`` at typical and slow_cold in CI (3.42 and 3.47 M);
        ``make count`` adds fast_cold, not run on this tree;
        ``.ci/run`` prints the cores, the summed CPU time and the wall time.
    * - R22

@@ -28,14 +28,14 @@ doc/design_review.rst, and design failures met on the way in doc/design_notes.md
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet). Unless a row says otherwise, each comes
-from `signoff run signoff/chexel.toml` in the CI run of 2026-12-20 on commit bfdd73b (96 minutes
-wall time on 8 cores), whose circuits and sign-off benches this tree keeps unchanged. Rows that are not met or not built are listed with their reasons in
-`signoff/pending`.
+Unless a row says otherwise, each figure comes from `signoff run signoff/chexel.toml` in the CI run
+of 2026-12-20 on commit b86ea05 (101 minutes wall time and 601 CPU minutes on 8 cores). The converter rows are
+simulated on the schematic with estimated wire loads. Rows that are not met or not built are
+listed with their reasons in `signoff/pending`.
 
 | row | limit | typical | slow_hot | slow_cold | fast_cold | source |
 |---|---|---|---|---|---|---|
-| ota_gain (dB) | >= 66 | 81.5 | 73.2 | 81.6 | 84.1 | schematic, bias cell |
+| ota_gain (dB) | >= 66 | 81.5 | 73.2 | 81.6 | 84.1 | schematic, bias cell; the same on the extracted core |
 | ota_phase_margin_sampling (deg) | >= 60 | 76.6 | 76.4 | 77.3 | 76.5 | schematic, bias cell |
 | ota_phase_margin_integrating (deg) | >= 60 | 82.8 | 84.2 | 84.9 | 81.6 | schematic, bias cell |
 | ota_cmfb_phase_margin (deg) | >= 45 | 77.8 | 78.4 | 78.4 | 77.8 | schematic, bias cell |
@@ -44,35 +44,51 @@ wall time on 8 cores), whose circuits and sign-off benches this tree keeps uncha
 | input_noise at 105 C (uVrms, estimate) | <= 30 | 20.3 | 20.1 | 20.1 | 20.8 | schematic, .noise |
 | bias_startup (us) | <= 20 | 0.05 | 0.05 | 0.04 | 0.04 | schematic, held core and ramps |
 | comparator_thresholds (mV, 40 samples) | <= 18 | | | 17.25 | | schematic, adder stand-in |
-| dc_error_128 (ppm of full scale) | <= 200 | stopped at 32.2 us | 45.4 | stopped at 49.0 us | stopped at 10.4 us | schematic (pending) |
-| dc_error_256 (ppm of full scale) | <= 100 | cut at 60 min | | | | schematic (pending) |
-| analog_power (uW) | <= 650 | cut at 60 min | 229.8 (128 cycles) | | | schematic (pending) |
+| dc_error_128 (ppm of full scale) | <= 200 | stopped at 8.035 us | 45.4 | 88.5 | 103.5 | schematic (pending at typical) |
+| dc_error_256 (ppm of full scale) | <= 100 | cut at 30 min | | | | schematic (pending) |
+| analog_power (uW) | <= 650 | cut at 30 min | 230 (128 cycles) | 183 (128 cycles) | 306 (128 cycles) | schematic (pending) |
 | model, logic and flow rows | | not built | | | | pending |
 
-The quantizer no longer depends on the common mode of q against the ladder: the comparator
-samples q and the opposite tap on capacitors and compares their difference at a fixed common
-mode. In the 128-cycle conversion at slow_hot and the 8-cycle one at slow_cold no decision differs
-from the quantization of q at the strobe by more than 18 mV, where the first landing's comparators
-decided one to two levels low in every cycle (the 8-cycle run at typical gave 0 too before the
-adder's compensation was changed for its new load, and now stops, as below). The DWA pointer now moves on the falling clock edge, which
-took the per-cycle integrator error from 0.17 to 0.31 mV down to about 0.01 mV at typical.
+The drawn core holds the first OTA's gain: integrator_ota, integrator_dac and bias are drawn by
+`layout/core.py`, DRC clean and LVS matched, and the ota bench on their extracted netlists gives
+81.5, 73.2, 81.6 and 84.1 dB at typical, slow_hot, slow_cold and fast_cold
+(`signoff run signoff/chexel_core.toml`, SIGNOFF PASS in the same CI run). The DAC and Cf units
+form one common-centroid array in a ring of dummies (doc/integrator_dac_layout.png), and the OTA's
+input pair is a cross-coupled quad (doc/integrator_ota_layout.png). The planted fault
+`tests/faults/missing_via.patch` leaves out one via between the array and a bottom-plate switch and
+fails LVS. The conversions still run on the schematic, because the extracted core needs its own
+four 128-cycle runs before the sign-off configuration takes it.
 
-The whole converter has 903 MOS devices and takes about 3640 Newton iterations a cycle at
-typical, 3.3 M device evaluations and about 41 CPU seconds a cycle (conv_start, 2026-12-20). A
-128-cycle conversion therefore needs about 92 CPU minutes and a 256-cycle one about 180, so CI
-cuts conv256 at 60 minutes and dc_error_256 and analog_power stay open. Three of the four 128-cycle
-conversions stop with "timestep too small" 12 to 21 ns after a falling clock edge, where phi2d
-rises and the strobe falls at the same time (doc/design_notes.md). The one that finished, at
-slow_hot, converted +40% to 389687 codes against 389731, 45.4 ppm of full scale, with no decision
-error.
+The quantizer no longer depends on the common mode of q against the ladder: each comparator
+samples q and the opposite tap on capacitors and compares their difference at a fixed common
+mode. No cycle of the 128-cycle conversions at slow_hot, slow_cold and fast_cold, or of the 8-cycle
+ones at typical and slow_cold, decided more than 18 mV away from the quantization of q at the
+strobe, where the first landing's comparators decided one to two levels low in every cycle. The
+DWA pointer moves on the falling clock edge, which took the per-cycle integrator error from 0.17 to
+0.31 mV down to 0.01 mV at typical. Behind the transistor adder the negative thresholds sit up to
+3.3 mV further out than behind the quantizer bench's stand-in at slow_cold, so the threshold row
+can read up to about 3 mV low (review R13, open).
+
+The whole converter has 907 MOS devices and takes about 3770 Newton iterations a cycle at typical,
+3.4 M device evaluations against a budget of 1.3 M and about 39 CPU seconds a cycle (conv_start,
+2026-12-20). A 128-cycle conversion needs about 90 CPU minutes and a 256-cycle one about 170, so CI
+cuts conv256 at 30 minutes and dc_error_256 and analog_power stay open. The 128-cycle conversion at
+typical stops with "timestep too small" at 8.035 us, as the strobe falls and the eight comparators
+reset. Until now the strobe fell together with phi2d, and every stop came at that edge, so the
+strobe now falls 3 to 8 ns later from its own tap of the clock generator. Since then the 8-cycle
+run at typical and the 128-cycle runs at slow_cold and fast_cold, which stopped before, run
+through and convert +40% within 88.5 and 103.5 ppm. The CI run's summed CPU time, 601 minutes,
+would take about 300 minutes on a 2-core machine, so CI fits in its time on 8 cores only until
+the evaluation budget is met.
 
 The crossed corners (`make crossed`, 2026-12-20) held every block row they carry: adder margin
 50.8 to 55.2 deg, start-up under 0.05 us, noise 16.1 to 20.0 uV, nominal thresholds within 12.75
 mV and clock non-overlap at least 3.9 ns. The outermost threshold moves most at ss with a high
-supply or with fast passives (12.75 and 9.75 mV without mismatch), the adder's DC gain falls to 63 dB at
-ff, 1.08 V and 105 C (no locked row, the plan aims at 70 dB), and the bootstrap stress of R17 is worst at ss, 1.32 V and -40 C (1758 mV).
-The first OTA holds 69.9 to 84.4 dB and at least 74.2 deg there (rerun alone, because the first
-crossed OTA runs were starved of CPU beside a CI run and timed out).
+supply or with fast passives (12.75 and 9.75 mV without mismatch), the adder's DC gain falls to 63
+dB at ff, 1.08 V and 105 C (no locked row, the plan aims at 70 dB), and the bootstrap stress of R17
+is worst at ss, 1.32 V and -40 C (1758 mV). The first OTA holds 69.9 to 84.4 dB and at least 74.2
+deg there. Rerun with the later strobe (review_clock alone), the clock generator gives at least
+3.7 ns of non-overlap and a strobe that falls 14.7 to 26.7 ns after phi2 at the four crossings.
 
 ## Running
 
@@ -83,9 +99,13 @@ Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means every f
 in `signoff/pending` with its reason.
 
 ```
-make          # build the control library, then the whole sign-off run (signoff run signoff/chexel.toml)
+make          # build the control library and the drawn core, then the whole sign-off run (signoff run signoff/chexel.toml)
 make test     # product tests: decimator, DWA, reset pulses, measurement code
+make layout   # the drawn core into build/gds (KLayout's Python module, $PYTHON_EXE)
 ```
+
+`signoff run signoff/chexel_core.toml` checks the drawn core (DRC, LVS, extraction and the OTA's
+gain on the extracted netlists), and `make layout-png` redraws its pictures in doc/.
 
 `make review` runs the benches that cover the design review and are not sign-off rows, and fails on
 a miss that `signoff/pending` does not list. `bash .ci/run` does all of it the way CI does, and prints

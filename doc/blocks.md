@@ -33,7 +33,7 @@ and follow the clock edges.
 |---|---|---|---|
 | phi1 | after clk rises, once phi2 is low | just after clk falls | input sampled on Cs, adder sums, holding capacitor tracks q |
 | phi1e | with phi1 | at clk fall, first | top plates, Cff1, Cff2, holding capacitor and noise-coupling DAC open |
-| strobe | at least 2 ns after phi1e falls | with phi2d rising, early in phi2 | comparators decide on its rising edge; while it is low their plates track q and the taps |
+| strobe | at least 2 ns after phi1e falls | 3 to 8 ns after phi2d rises, early in phi2 | comparators decide on its rising edge; while it is low their plates track q and the taps |
 | phi2 | at least 3 ns after phi1 falls | at clk rise, after phi2e | integration |
 | phi2d | 7 to 18 ns after phi2 | with phi2 | DAC bottom plates to the references (after sel is final) |
 | phi2e | with phi2 | at clk rise, first | early-open switches of phase 2 |

@@ -36,7 +36,7 @@ of each block's list.
 | Whole-converter runs stop with "timestep too small", for example conv128 at typical at 8.21 us every time, and a 256-cycle run at 11.7 us | a hard time point about 8 ns after a clock edge, when phi1 rises or phi2 rises, with ngspice naming node vrefp; the stop is deterministic for one deck | open. A 1 Tohm shunt on every node with 40 iterations a time point stopped earlier (2.4 and 4.3 us), and so did method=trap (3.7 us) and 1 ns bridge edges with a 2 ns step limit (2.7 us), and so did gmin of 1e-11. abstol of 1e-10 (or vntol of 1e-5) got the 128-cycle deck past 8.21 us, but the 256-cycle deck with abstol then stopped at 9.38 us instead of 11.7 us, so the stop only moves and the benches keep plain reltol 1e-3. reltol 1e-4 ran 60 minutes without a stop before it was ended, a lead for the next attempt |
 | About 67 CPU seconds a cycle at reltol 1e-4, about 35 at 1e-3 | about 840 MOS devices at about 12 us a device evaluation, 600 accepted time points and 3000 iterations a cycle | reltol 1e-3 in the conversion benches; the 5 s budget is still missed |
 | 3949 iterations a cycle (3.3 M evaluations) in an 8-cycle run at typical with `chgtol=1e-16 klu` and `xtrtol=7` | 837 MOS; the points crowd into the 10 ns after each clk edge (about 230 after the rising edge, 350 after the falling edge, 95 at phi2d), and 27% of the time points are rejected | the clock generator without RC delays cut it to 3466. `itl4` of 6 or 25 changed nothing, so the rejections come from the truncation error test, not from Newton. `method=trap` took more iterations |
-| conv128 stopped with "timestep too small" at typical at 32.245 us (cycle 77, 19.5 ns after the falling clk edge), at slow_cold at 49.044 us (cycle 120, 20.3 ns after it) and at fast_cold at 10.364 us (cycle 21, 12 ns after it), and conv_start at typical at 4.902 us, in the runs of 2026-12-20. conv128 at slow_hot finished at 45.4 ppm | both stops fall where phi2d rises and the strobe falls together: the DAC bottom plates go to the references while the eight comparators put their plates back on q and the taps. ngspice records no cause or node | the strobe falls from a fourth tap of the third delay, read at a low threshold, 3 ns (fast_cold) to 8 ns (slow_hot) after phi2d rises: the same conv_start deck at typical then ran its 8 cycles with 0 decision errors |
+| conv128 stopped with "timestep too small" at typical at 32.245 us (cycle 77, 19.5 ns after the falling clk edge), at slow_cold at 49.044 us (cycle 120, 20.3 ns after it) and at fast_cold at 10.364 us (cycle 21, 12 ns after it), and conv_start at typical at 4.902 us, in the runs of 2026-12-20. conv128 at slow_hot finished at 45.4 ppm | both stops fall where phi2d rises and the strobe falls together: the DAC bottom plates go to the references while the eight comparators put their plates back on q and the taps. ngspice records no cause or node | the strobe falls from a fourth tap of the third delay, read at a low threshold, 3 ns (fast_cold) to 8 ns (slow_hot) after phi2d rises. The same conv_start deck at typical then ran its 8 cycles, and conv128 ran through at slow_cold and fast_cold (88.5 and 103.5 ppm), but conv128 at typical stopped at 8.035 us (cycle 20), 27 ns after the falling clk edge, as the strobe fell. Open: the comparator reset itself, where eight comparators put 1 pF a side back on q from the rail and q's common mode dips by about 130 mV, is the next place to look |
 | One release and evaluate chain for the eight comparators (851 MOS against 907) cut the evaluations a cycle from 3.38 M to 3.22 M at typical (conv_start of 2026-12-20, 0 decision errors), but the worst threshold over four mismatch samples at slow_cold rose from 8.25 to 17.25 mV, with comparator 3 spread from -51.75 to -29.25 mV | not examined further; the shared drivers carry eight comparators' gates and the wiring between them, which changes the release edges and the evaluate delay that the thresholds depend on | not kept; the third recorded attempt at the 1.3 M budget |
 | Without `chgtol` the 8-cycle run stopped at 2.734 us, right at a rising clk edge, and at 1.177 us with `xtrtol=15` | the charge tolerance of 1e-14 lets a step through that Newton cannot follow | `chgtol=1e-15` gave 2729 iterations a cycle and no stop in that run, but with the hand-written DAC it stopped at typical (2.948 us, near phi2d) and fast_cold (4.896 us), and `5e-16` stopped 5 ns after a rising edge. The conversion benches keep `chgtol=1e-16` |
 
