@@ -131,7 +131,9 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        stand-in for the adder's closed-loop output impedance, and prints the shift (under 1 mV).
        The run that compares the stand-in with the transistor adder
        (``review_quantizer_adder``, ``make quantizer-check``, phases from the clock generator and
-       ib from the bias cell) takes about an hour a corner and is not in CI (open).
+       ib from the bias cell) takes about an hour a corner and is not in CI. At slow_cold it gives
+       3.30 mV against 2 mV: behind the transistor adder the negative thresholds sit 2.1 to 3.3 mV
+       further out (open).
    * - R14
      - The DWA pointer moved sel on the rising clk edge while phi2 and phi2d were still high, so
        v1 lost 0.17 to 0.31 mV a cycle, about 820 ppm at +40%.
