@@ -72,7 +72,9 @@ can read up to about 3 mV low (review R13, open).
 The whole converter has 907 MOS devices and takes about 3770 Newton iterations a cycle at typical,
 3.4 M device evaluations against a budget of 1.3 M and about 39 CPU seconds a cycle (conv_start,
 2026-12-20). A 128-cycle conversion needs about 90 CPU minutes and a 256-cycle one about 170, so CI
-cuts conv256 at 30 minutes and dc_error_256 and analog_power stay open. The 128-cycle conversion at
+cuts conv256 at 30 minutes and dc_error_256 and analog_power stay open. `make conv256` on this
+circuit ran into its own 240-minute limit without a stop, short of the last cycles, because CI
+shared the cores for part of it. The 128-cycle conversion at
 typical stops with "timestep too small" at 8.035 us, as the strobe falls and the eight comparators
 reset. Until now the strobe fell together with phi2d, and every stop came at that edge, so the
 strobe now falls 3 to 8 ns later from its own tap of the clock generator. Since then the 8-cycle
