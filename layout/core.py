@@ -90,6 +90,18 @@ class Drawing:
         self.square(M3_PIN, x, y, size)
         self.top.shapes(self.layer(M3_PIN)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
+    def label_ports(self, ports, tracks, spare_x, pin_base):
+        """Each port on its first track in (net, x, y) order, loose pins for ports with no track."""
+        labelled = set()
+        for net, x, y in tracks:
+            if net in ports and net not in labelled:
+                self.label(net, x, y)
+                labelled.add(net)
+        for index, net in enumerate(port for port in ports if port not in labelled):
+            y = pin_base + index * 2.0
+            self.rect(M3, spare_x - 0.5, y - 0.5, spare_x + 0.5, y + 0.5, net)
+            self.label(net, spare_x, y)
+
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
@@ -486,17 +498,10 @@ def draw_ota(drawing):
     drawing.top.shapes(drawing.layer(NWELL)).insert(well_region)
 
     # port labels on the first track of each port net, loose pins for the unused clock ports
-    labelled = set()
-    for (net, channel), values in sorted(extents.items(), key=lambda item: item[0][1]):
-        if net in OTA_PORTS and net not in labelled:
-            drawing.label(net, min(values), track_y(net, channel))
-            labelled.add(net)
-    spare_x = min(trunk_x.values(), default=left_edge) - 2.0
-    for index, net in enumerate(port for port in OTA_PORTS if port not in labelled):
-        y = cap_base + 1.0 + index * 2.0
-        drawing.rect(M3, spare_x - 0.5, y - 0.5, spare_x + 0.5, y + 0.5, net)
-        drawing.label(net, spare_x, y)
-        labelled.add(net)
+    port_tracks = [(net, min(values), track_y(net, channel))
+                   for (net, channel), values in sorted(extents.items(), key=lambda item: item[0][1])]
+    drawing.label_ports(OTA_PORTS, port_tracks, min(trunk_x.values(), default=left_edge) - 2.0,
+                        cap_base + 1.0)
 
     return height
 
@@ -637,17 +642,10 @@ class Block:
                          max(values) + PAD / 2, self.track_y[(net, channel)], TRACK_WIDTH, net)
 
         # port labels, loose pins for ports that nothing inside uses
-        labelled = set()
         order = [part[1] for part in self.parts if part[0] == "channel"]
-        for (net, channel), values in sorted(extents.items(), key=lambda item: order.index(item[0][1])):
-            if net in self.ports and net not in labelled:
-                drawing.label(net, min(values), self.track_y[(net, channel)])
-                labelled.add(net)
-        spare_x = min(list(trunk_x.values()) + [left_edge]) - 2.0
-        for index, net in enumerate(port for port in self.ports if port not in labelled):
-            pin_y = 1.0 + index * 2.0
-            drawing.rect(M3, spare_x - 0.5, pin_y - 0.5, spare_x + 0.5, pin_y + 0.5, net)
-            drawing.label(net, spare_x, pin_y)
+        tracks = [(net, min(values), self.track_y[(net, channel)])
+                  for (net, channel), values in sorted(extents.items(), key=lambda item: order.index(item[0][1]))]
+        drawing.label_ports(self.ports, tracks, min(list(trunk_x.values()) + [left_edge]) - 2.0, 1.0)
         return y
 
 
