@@ -7,7 +7,9 @@ block benches and whole-converter waveforms (R13 to R22). Each finding below has
 severity, the change made to the design and the test or run in this project that covers it. A
 later reading of the plan added the cases marked S. Where a run is still missing or misses its
 target, the row says so and the miss is listed in ``signoff/pending``. Figures marked conv_start
-come from the 8-cycle whole-converter run of ``make review`` (one corner each).
+come from the 8-cycle whole-converter run of ``make review`` (one corner each). Unless a row names
+another run, its figures come from ``make review`` and the sign-off run in the CI run of
+2026-12-20 on commit b86ea05.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +133,8 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        stand-in for the adder's closed-loop output impedance, and prints the shift (under 1 mV).
        The run that compares the stand-in with the transistor adder
        (``review_quantizer_adder``, ``make quantizer-check``, phases from the clock generator and
-       ib from the bias cell) takes about an hour a corner and is not in CI. At slow_cold it gives
+       ib from the bias cell) takes about an hour a corner and is not in CI. At slow_cold (signoff sim
+       of 2026-12-20) it gives
        3.30 mV against 2 mV: behind the transistor adder the negative thresholds sit 2.1 to 3.3 mV
        further out (open).
    * - R14
@@ -199,7 +202,8 @@ come from the 8-cycle whole-converter run of ``make review`` (one corner each).
        and the summing nodes started phi1 at 0.18 V.
      - minor
      - The strobe falls early in phi2, while the adder is in reset, from its own tap of the third
-       delay, 3 to 8 ns after phi2d rises (12 to 32 ns after phi2 over the four corners).
+       delay, 3 to 8 ns after phi2d rises (12 to 32 ns after phi2 over the four corners in the
+       review_clock runs of 2026-12-20).
      - ``review_clock`` prints ``strobe_fall_after_phi2_ns`` at every corner and conv_start the
        adder summing-node common mode at the start of phi1: 0.283 V at typical and 0.287 V at
        slow_cold (0.21 V with the first clock generator).
