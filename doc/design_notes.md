@@ -8,6 +8,9 @@ of each block's list.
 | failure | cause | fix |
 |---|---|---|
 | "unknown subckt" on every ladder and bias resistor | the kit's rppd has three pins (1 2 bn) | bn goes to vss |
+| In review_adder_edges every `meas ... when v(strobe)` after the first found nothing | the first meas made a vector named strobe, and v(strobe) then read that vector instead of the node | the meas results are named strobe_time and open_time |
+| review_quantizer_adder's operating point failed once clock_phases drove it from a clk that started high | the op in phi1 with the clock generator and the bias cell did not converge (the ideal phases had passed) | clk starts low, so the op is taken in phi2 as in review_adder_edges, and cycle 1 has the first strobe |
+| `signoff sim` reported "unknown subckt comparator_timing" for a second subcircuit kept in comparator.spice | the netlist signoff assembles holds only the subcircuits reachable from the listed cells | a shared cell gets its own file and its place in `[library] cells` (the trial was not kept) |
 | A boost capacitor instanced as `C...` was ignored | kit devices are subcircuits | `X` prefix on every kit device |
 | A 64 um single-finger PMOS carried 2.8 uA instead of 40 uA | the kit model collapses current in fingers wider than about 16 um | every finger kept at 10 um or less, with ng |
 | `let a = b > c` wrote a file | in ngspice `let`, `>` redirects | `gt` and `lt` |
