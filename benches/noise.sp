@@ -49,7 +49,7 @@ vsel7 sel7 0 0
 * integrator
 xdac vdd 0 vinp vinn vrefp vrefn vcmi sump sumn outp outn phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b
 + reset g_inp g_inn g_reset sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 integrator_dac
-xota vdd 0 sumn sump outp outn ib vcm phi1 phi1_b phi2 phi2_b g_cm1 g_cm2 integrator_ota
+xota vdd 0 sumn sump outp outn ib vcm g_cm1 g_cm2 integrator_ota
 
 * wire loads and the adder's Cff2 while it samples v1
 csump sump 0 5f

@@ -3,7 +3,7 @@
 + reset sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 outp outn g_cm1 g_cm2
 
 * the summing nodes cross here: sump feeds the OTA's inn, so v1 rises with u
-xota vdd vss sumn sump outp outn ib vcm phi1 phi1_b phi2 phi2_b g_cm1 g_cm2 integrator_ota
+xota vdd vss sumn sump outp outn ib vcm g_cm1 g_cm2 integrator_ota
 xdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b
 + reset g_inp g_inn g_reset sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 integrator_dac
 

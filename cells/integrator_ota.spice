@@ -1,5 +1,5 @@
 * first-integrator OTA: folded cascode, PMOS input, switched-capacitor CMFB
-.subckt integrator_ota vdd vss inp inn outp outn ib vcm phi1 phi1_b phi2 phi2_b g_cm1 g_cm2
+.subckt integrator_ota vdd vss inp inn outp outn ib vcm g_cm1 g_cm2
 
 * reference diode with its cascode, 10 uA from ib
 * 40/2 and 40/1 at 10 uA: same density and VDS as the loads at 5 uA, so cmfb = ib

@@ -267,8 +267,7 @@ def row_width(items):
 
 # integrator_ota
 
-OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ib", "vcm", "phi1", "phi1_b", "phi2",
-             "phi2_b", "g_cm1", "g_cm2"]
+OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ib", "vcm", "g_cm1", "g_cm2"]
 
 # trunks of these nets run right of the rows, the others left
 RIGHT_NETS = {"fold2", "gb2", "outp", "top2", "inn", "ra2", "rb2"}
@@ -497,7 +496,7 @@ def draw_ota(drawing):
     well_region.insert(quad_box.to_itype(dbu))
     drawing.top.shapes(drawing.layer(NWELL)).insert(well_region)
 
-    # port labels on the first track of each port net, loose pins for the unused clock ports
+    # port labels on the first track of each port net
     port_tracks = [(net, min(values), track_y(net, channel))
                    for (net, channel), values in sorted(extents.items(), key=lambda item: item[0][1])]
     drawing.label_ports(OTA_PORTS, port_tracks, min(trunk_x.values(), default=left_edge) - 2.0,

@@ -47,7 +47,7 @@ Each phase has its complement (`_b`).
 | bias | vdd vss ib_integrator ib_adder vcmi (the StrongARM comparators take no bias current, so there is no ib_quantizer) |
 | clock_phases | vdd vss clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b phi2e phi2e_b strobe strobe_b |
 | bootstrap | vdd vss phase level gate |
-| integrator_ota | vdd vss inp inn outp outn ib vcm phi1 phi1_b phi2 phi2_b g_cm1 g_cm2 |
+| integrator_ota | vdd vss inp inn outp outn ib vcm g_cm1 g_cm2 (the CMFB switches take their gates from bootstrap cells, so the OTA has no phase ports) |
 | integrator_dac | vdd vss vinp vinn vrefp vrefn vcmi sump sumn outp outn phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b reset g_inp g_inn g_reset sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 |
 | adder_ota | vdd vss inp inn outp outn ib vcm phi1 phi1_b phi2 phi2_b g_cm1 g_cm2 |
 | adder_network | see cells/adder_network.spice |
