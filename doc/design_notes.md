@@ -104,7 +104,7 @@ of each block's list.
 | At every reset the comparators' plates come back from the rails: in a bench of the eight comparators on the adder stand-in, q's common mode falls by 58 mV and the taps rise by 356 mV within a nanosecond at typical, and conv128 at typical stops there (8.035 us) | the q plates (two units a side) return from vss and the tap plates from vdd, and the gates' return to vdd pushes the plates further; with about 1 pF a side on q, q gives back about 0.4 V a unit and each tap takes two plates from vdd | open; three designs tried (next rows), the third kept on the branch comparator-shorted-plates |
 | Half the comparators with mirrored rails (q plates to vdd, tap plates to vss), so that q would take back from four plates on vdd what it gave to four on vss, decided by their held state: comparators 0 to 2 gave the same output 3 mV either side of their thresholds at slow_cold, and four mismatch samples put every negative threshold at the edge of the +/-24 mV search | their gates rose 0.1 to 0.3 V above vdd, where the input pair reaches triode before the latch regenerates, and the set devices' coupling of the held output then decides | not kept |
 | Ordering the reset (gates back to vdd and latch reset while the plates sit on their rails, then the plate switches) took q's common mode down to 0.1 V in the same bench | with the gates already at vdd, a q plate on vss takes its whole 0.6 V from q; in the first order the gate's return pushed the plate back up, so q gave about a third | not kept |
-| Shorted plate pairs with 2/4 um shorts moved the thresholds by 10 to 24 mV at a q common mode of 0.52 V (23.25 mV worst in four mismatch samples at slow_cold) | the q short at 0.52 V and the tap short at 0.6 V settled at different rates while the latch decided | 8/16 um q shorts and 4/8 um tap shorts settle before evaluate: 40 mismatch samples at slow_cold within 12.75 mV (17.25 mV with the rails), common-mode shifts under 1.5 mV, the four crossed corners within 5.25 mV, decision 4.7 ns after the strobe at slow_cold, q moving by -43 and +50 mV and the taps by 6 mV at the reset, adder margin 49.3 to 61.8 deg (1.5 deg less). In the 128-cycle runs (signoff sim of 2026-12-20) slow_hot converted at 44.34 ppm with 0 decision errors and 41.9 CPU s a cycle, but fast_cold stopped with timestep too small at 42.578 us, on a rising clk edge, and typical and slow_cold ran about 100 minutes, at CI's 104-minute cut. Not on main for that reason: kept on the branch comparator-shorted-plates |
+| Shorted plate pairs with 2/4 um shorts moved the thresholds by 10 to 24 mV at a q common mode of 0.52 V (23.25 mV worst in four mismatch samples at slow_cold) | the q short at 0.52 V and the tap short at 0.6 V settled at different rates while the latch decided | 8/16 um q shorts and 4/8 um tap shorts settle before evaluate: 40 mismatch samples at slow_cold within 12.75 mV (17.25 mV with the rails), common-mode shifts under 1.5 mV, the four crossed corners within 5.25 mV, decision 4.7 ns after the strobe at slow_cold, q moving by -43 and +50 mV and the taps by 6 mV at the reset, adder margin 49.3 to 61.8 deg (1.5 deg less). In the 128-cycle runs (signoff sim of 2026-12-20) slow_hot converted at 44.34 ppm with 0 decision errors and 41.9 CPU s a cycle, but fast_cold stopped with timestep too small at 42.578 us, on a rising clk edge, and typical and slow_cold reached CI's 104-minute cut without a stop and without a figure (typical thus ran well past the 8.035 us stop of the rail design). Not on main for those two reasons: kept on the branch comparator-shorted-plates |
 
 ## Bootstrap
 
