@@ -53,7 +53,11 @@ not built are listed with their reasons in `signoff/pending`.
 The drawn core holds the first OTA's gain: integrator_ota, integrator_dac and bias are drawn by
 `layout/core.py`, DRC clean and LVS matched, and the ota bench on their extracted netlists gives
 81.5, 73.2, 81.6 and 84.1 dB at typical, slow_hot, slow_cold and fast_cold
-(`signoff run signoff/chexel_core.toml`, SIGNOFF PASS in the same run). The DAC is redrawn for the
+(`signoff run signoff/chexel_core.toml`, SIGNOFF PASS in the same run). The drawn integrator_dac
+gives the converter an offset that fails dc_error_256 and dc_error_128. The extracted
+integrator_dac fails both rows on its own: with no input and a balanced code its integrator
+drifts every cycle, because the drawn array couples phi2, reset, the bottom plates and the
+outputs unequally onto the two top plates and summing nodes. The DAC is redrawn for the
 lean unit (38890 um2 against 41251). The DAC and Cf units
 form one common-centroid array in a ring of dummies (doc/integrator_dac_layout.png), and the OTA's
 input pair is a cross-coupled quad (doc/integrator_ota_layout.png). The planted fault

@@ -12,6 +12,7 @@ only place leaves and carry estimated wire loads (plain capacitors of a few fF t
 | vrefp, vrefn | 0.9 V, 0.3 V | bench, 10 ohm and 1 nF per pin |
 | ladder_top, ladder_bottom | 0.9 V, 0.3 V | bench, own 10 ohm and 1 nF per pin |
 | vcm | 0.6 V | bench, 10 ohm and 1 nF |
+| vinp, vinn | vcm +/- u/2 | bench, 100 ohm per pin; each pin samples 1 pF in every phi1, so a source that cannot settle that within phi1 needs a capacitor at the pin |
 | vcmi | about 0.25 V | bias block, decoupled on chip |
 | ib_integrator, ib_adder | 10 uA sunk by the bias block | the receiving OTA supplies it through its own diode-connected PMOS from vdd |
 | digital (phases, reset, nc_enable, ping, sel, therm) | 0 or vdd | clock_phases, control logic through bridges, comparators |
