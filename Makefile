@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 COSIM := build/cosim/chexel_cosim.so
 RTL := rtl/chexel_control.sv
 
-.PHONY: all build layout layout-png signoff test review count conv256 quantizer-check crossed bitstreams clean
+.PHONY: all build layout layout-png signoff test review count conv256 quantizer-draw crossed bitstreams clean
 
 all: layout signoff
 
@@ -44,15 +44,17 @@ review: build
 	$(PYTHON) benches/review.py
 
 # outside CI: solver cost of an 8-cycle run at three corners, the whole 256-cycle conversion, and
-# the transistor adder against the quantizer bench's stand-in at every corner
+# a second mismatch draw of the quantizer bench
 count: build
 	for corner in typical slow_cold fast_cold; do signoff sim signoff/chexel.toml conv_start --corner $$corner; done
 
 conv256: build
 	signoff sim signoff/chexel.toml conv256_long --corner typical
 
-quantizer-check:
-	for corner in typical slow_hot slow_cold fast_cold; do signoff sim signoff/chexel.toml review_quantizer_adder --corner $$corner; done
+# the quantizer bench's forty samples from a second draw of the mismatch (seeds 20001 to 20040)
+quantizer-draw:
+	signoff sim signoff/chexel.toml quantizer --corner slow_cold --samples 40 --seed 2 --out build/signoff/quantizer_draw
+	$(PYTHON) benches/threshold_spread.py build/signoff/quantizer_draw
 
 crossed:
 	signoff sim benches/crossed.toml ota adder noise quantizer startup review_clock review_bootstrap -j 2

@@ -41,11 +41,13 @@ Xunit_tn plate_tn gate_n cap_cmim w=6.5u l=6.5u
 
 * With the plates open the gates' common mode holds little charge. The kick capacitors (about
 * 20 fF) take gates and plates down by about 0.2 V, which keeps the gate that the shorts raise
-* below vdd, and the 45 fF loads limit how far the tail drags both during the decision.
+* below vdd. The 10 fF loads keep the tail from dragging the q plates below vss after the
+* decision (0 V at slow_cold with q at 430 mV). Every fF on the gates divides q ahead of the
+* pair, so they are no larger.
 Xkick_cap_p gate_p kick cap_cmim w=3.6u l=3.6u
 Xkick_cap_n gate_n kick cap_cmim w=3.6u l=3.6u
-Xload_p gate_p vss cap_cmim w=5.4u l=5.4u
-Xload_n gate_n vss cap_cmim w=5.4u l=5.4u
+Xload_p gate_p vss cap_cmim w=2.6u l=2.6u
+Xload_n gate_n vss cap_cmim w=2.6u l=2.6u
 
 * Gates to vdd while strobe is low; their opening is the sampling instant. They are wide
 * because they hold the gates while kick and the latch reset come back.
@@ -75,11 +77,14 @@ Xshort_t plate_tp evaluate plate_tn vss sg13_lv_nmos w=6u l=0.13u
 * settled.
 Xtail tail evaluate vss vss sg13_lv_nmos w=0.3u l=4u
 
-* input pair, 8 um2 each against the offset budget
-Xpair_p left gate_p tail vss sg13_lv_nmos w=8u l=1u
-Xpair_n right gate_n tail vss sg13_lv_nmos w=8u l=1u
+* Input pair of 16 um2 a side. q reaches the gates divided by about 2.5, so the pair's Vt
+* mismatch counts 2.5 times at q. A larger pair gains little, because its own gate capacitance
+* divides q further.
+Xpair_p left gate_p tail vss sg13_lv_nmos w=16u l=1u ng=2
+Xpair_n right gate_n tail vss sg13_lv_nmos w=16u l=1u ng=2
 
-* regeneration, long NMOS against offset
+* Regeneration, long NMOS against offset. Larger ones lowered the offset little and slowed the
+* latch until both set devices of the hold conducted at once.
 Xlatch_nl latch_l latch_r left vss sg13_lv_nmos w=2u l=1u
 Xlatch_nr latch_r latch_l right vss sg13_lv_nmos w=2u l=1u
 Xlatch_pl latch_l latch_r vdd vdd sg13_lv_pmos w=3u l=0.5u

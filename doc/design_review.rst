@@ -4,7 +4,8 @@ Design review of Chexel
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
 specification (R1 to R12). The first transistor landing was reviewed again from its netlists, short
 block benches and whole-converter waveforms (R13 to R22), and the corners work once more from its records, scratch
-benches and the simulator's source (R23 to R27, with C1 to C7 from a reading of the changed plan).
+benches and the simulator's source (R23 to R27, with C1 to C7 from a reading of the changed plan),
+and R28 from a mismatch run of the comparators behind the transistor adder.
 Each finding below has a failing case, a
 severity, the change made to the design and the test or run in this project that covers it. A
 later reading of the plan added the cases marked S. Where a run is still missing or misses its
@@ -120,7 +121,7 @@ corner on the circuit of this tree.
      - minor
      - The threshold search runs with the transistor adder driving the comparators.
      - See R13: the comparator no longer depends on the common mode, and the quantizer bench
-       drives it through a stand-in fitted to the adder's output impedance.
+       drives the eight comparators from the transistor adder (R28).
    * - R13
      - Inside the converter q sat 45 mV under vcm through phi1 and at 0.52 V at the strobe, the
        eight comparators' kickback moved q and the taps, and the two-pair StrongARM scaled its
@@ -134,14 +135,8 @@ corner on the circuit of this tree.
      - conv_start prints ``decision_errors`` (cycles whose d differs from q at the strobe by more
        than 18 mV): 7 of 7 with the first comparator, 0 at typical and at slow_cold with this
        one.
-       The quantizer bench searches each threshold at a q common mode of 0.52 and 0.6 V from a
-       stand-in for the adder's closed-loop output impedance, and prints the shift (under 1 mV).
-       The run that compares the stand-in with the transistor adder
-       (``review_quantizer_adder``, ``make quantizer-check``, phases from the clock generator and
-       ib from the bias cell) takes about an hour a corner and is not in CI. At slow_cold (signoff sim
-       of 2026-12-20) it gives
-       3.30 mV against 2 mV: behind the transistor adder the negative thresholds sit 2.1 to 3.3 mV
-       further out (open).
+       The quantizer bench searches every threshold with the transistor adder driving the eight
+       comparators on one q, ib from the bias cell and the strobe from the clock generator (R28).
    * - R14
      - The DWA pointer moved sel on the rising clk edge while phi2 and phi2d were still high, so
        v1 lost 0.17 to 0.31 mV a cycle, about 820 ppm at +40%.
@@ -239,12 +234,12 @@ corner on the circuit of this tree.
        gates return to vdd before the slow fall of release lets the plates rejoin q and the taps.
        38 MOS as before.
      - ``review_quantizer_reset`` (the eight comparators behind the transistor adder, phases from
-       the clock generator, ib from the bias cell) at typical: q moves 21.8 mV at the strobe rise
-       and 6.4 mV at the reset, the taps 34.0 mV (aim 40 and 50). The rail comparator in the same
-       run gave 97.9, 380.6 and 391.5 mV. The gates still rise 23 mV above vdd at the strobe rise
-       (30 mV at fast_cold), open. Eight mismatch samples at slow_cold within 15.75 mV; the forty
-       of ``comparator_thresholds`` run in CI. Adder margin 51.0 to 72.0 deg over the four
-       corners (signoff sim of 2026-12-21).
+       the clock generator, ib from the bias cell) at typical: q moves 24.8 mV at the strobe rise
+       and 6.3 mV at the reset, the taps 34.3 mV (aim 40 and 50), and 32.8, 24.8 and 40.0 mV at
+       fast_cold. The rail comparator in the same
+       run gave 97.9, 380.6 and 391.5 mV. The gates still rise 29 mV above vdd at the strobe rise
+       (33 mV at fast_cold), open. Adder margin 51.0 to 72.0 deg over the four corners, CMFB at
+       least 110.1 deg (signoff sim of 2026-12-21).
    * - R24
      - The bootstrap cell floated its boost capacitor's bottom plate at turn-on and turn-off, so
        the junctions clamped it at -504 mV (fast_cold), and Xguard saw more than vdd. Recorded
@@ -339,6 +334,12 @@ corner on the circuit of this tree.
      - minor
      - The q plate of gate_p is shorted to the q plate of gate_n, and the tap plates likewise.
      - ``comparator_thresholds``: forty mismatch samples at slow_cold in CI.
+   * - R28
+     - One of forty slow_cold samples put a threshold 21.7 mV out behind the transistor adder; the
+       bench's own forty used a stand-in.
+     - serious
+     - Pair 16 um2, 10 fF gate loads; the bench takes the adder.
+     - ``comparator_thresholds``; ``make quantizer-draw``.
    * - S1
      - The output short of the integrator reset is bootstrapped, and a bootstrap cell recharges
        only while off. Held for milliseconds while rst_n is low at 105 C, the gate leaks away, the

@@ -44,7 +44,7 @@ not built are listed with their reasons in `signoff/pending`.
 | adder_cmfb_phase_margin (deg) | >= 45 | 111.2 | 112.2 | 115.7 | 110.1 | schematic, quantizer as load |
 | input_noise at 105 C (uVrms, estimate) | <= 30 | 20.1 | 19.9 | 19.9 | 20.6 | schematic, .noise |
 | bias_startup (us) | <= 20 | 0.05 | 0.05 | 0.04 | 0.04 | schematic, held core and ramps |
-| comparator_thresholds (mV, 40 samples) | <= 18 | | | 17.25 | | schematic, adder stand-in |
+| comparator_thresholds (mV, 40 samples) | <= 18 | | | not yet run in CI on this bench | | schematic, transistor adder |
 | dc_error_128 (ppm of full scale) | <= 200 | stopped at 26.177 us | stopped at 32.039 us | stopped at 49.615 us | stopped at 50.394 us | schematic (pending) |
 | dc_error_256 (ppm of full scale) | <= 100 | stopped at 14.458 us | | | | schematic (pending) |
 | analog_power (uW) | <= 650 | no figure (conv256 stopped) | | | | schematic (pending) |
@@ -69,10 +69,17 @@ Each comparator samples q and the opposite tap on capacitors while the strobe is
 decision it shorts the q plates of its two gates together and the tap plates likewise, so the pair
 sees the threshold difference whatever the common modes, and no plate goes to a rail. At the reset
 the gates return to vdd before the plates rejoin q and the taps, so q and the taps get back what
-they gave. Behind the transistor adder at typical q now moves 21.8 mV at the strobe rise and 6.4 mV
-at the reset, and the taps 34.0 mV, where the rail comparator moved them by 97.9, 380.6 and
-391.5 mV (review_quantizer_reset, signoff sim of 2026-12-21). The gates still rise 23 to 30 mV
+they gave. Behind the transistor adder at typical q now moves 24.8 mV at the strobe rise and 6.3 mV
+at the reset, and the taps 34.3 mV, where the rail comparator moved them by 97.9, 380.6 and
+391.5 mV (review_quantizer_reset, signoff sim of 2026-12-21). The gates still rise 29 to 33 mV
 above vdd at the strobe rise (review R23, open).
+
+q reaches each comparator's gates divided by about 2.5, so the input pair's Vt mismatch dominates the
+threshold spread. The pair is 16 um2 a side and each gate carries only a 10 fF load, which brought
+the offset from 6.9 and 5.5 mV rms to 3.4 and 3.2 mV rms in two draws of a scratch bench of forty
+comparators at slow_cold (doc/design_notes.md). The quantizer bench searches the thresholds with
+the transistor adder driving all eight comparators on one q, and `.ci/run` prints the rms offset of
+the 320 thresholds of its forty samples beside the worst (`benches/threshold_spread.py`).
 
 Each bootstrap cell now makes its own trailing complement and holds the boost capacitor's bottom
 plate through both edges: -57 and -30 mV at fast_cold and slow_cold, where the first cell let it
@@ -86,7 +93,8 @@ With the default charge tolerance the converter stops 3.7 to 5.4 ns after a risi
 typical and fast_cold, so the conv decks use chgtol 1e-15. That costs 2580, 2612 and 2717 Newton
 iterations a cycle at typical, slow_cold and fast_cold, 2.22 to 2.33 M device evaluations against
 the 1.3 M budget and about 22 CPU seconds a cycle (conv_start in `make review`), against 3770
-iterations, 3.4 M and 39 s before. Even so, every conversion of this run stopped with "timestep too
+iterations, 3.4 M and 39 s before. Even so, every conversion of the .ci/run of 2026-12-21 on
+fa62d92 stopped with "timestep too
 small" 3.7 to 8.1 ns after a rising clk edge: conv128 in cycles 67, 82, 127 and 129 of typical,
 slow_hot, slow_cold and fast_cold, and conv256 in cycle 37. In the one stop read node by node the
 solver's step had grown to 0.75 ns while the clock generator's first delay crossed its sharpening
@@ -95,13 +103,13 @@ circuit converted at slow_hot, slow_cold and fast_cold (45.4, 88.5 and 103.5 ppm
 1e-16, which costs about 40% more iterations. The per-cycle integrator error is 0.022 mV at typical
 and 0.035 mV at fast_cold against 0.01 mV (review R14 and R26, open).
 
-CI needs six cores: its simulations summed to 546 CPU minutes, which fit inside 110 minutes of wall
-time only on six or more, so `.ci/run` stops at once on a machine with fewer. On 8 cores it took 78
-minutes, with the forty quantizer samples (about 8 CPU minutes each) and conv128 at fast_cold
-last.
+CI needs six cores: its simulations summed to 546 CPU minutes in the run of 2026-12-21, which fit
+inside 110 minutes of wall time only on six or more, so `.ci/run` stops at once on a machine with
+fewer. On 8 cores it took 78 minutes. The forty quantizer samples now drive q from the transistor
+adder at about 7 CPU minutes each, and 8 more for one that stops and runs again, against 8 before.
 
-The crossed corners (`make crossed`, signoff sim of 2026-12-21 on this circuit) hold every block
-row they carry: first OTA 69.9 to 81.8 dB and at least 74.2 deg, adder margin 50.9 to 55.6 deg,
+The crossed corners (`make crossed`, signoff sim of 2026-12-21, run on the first comparator with
+the quantizer bench's adder stand-in) hold every block row they carry: first OTA 69.9 to 81.8 dB and at least 74.2 deg, adder margin 50.9 to 55.6 deg,
 start-up under 0.05 us, noise 15.8 to 19.8 uV, nominal thresholds within 12.75 mV, clock
 non-overlap at least 3.8 ns and the DAC transmission gates opening 1.4 to 2.1 ns after phi2. The
 outermost threshold moves most at ss with a high supply (12.75 mV without mismatch), the adder's DC
@@ -127,8 +135,9 @@ gain on the extracted netlists), and `make layout-png` redraws its pictures in d
 
 `make review` runs the benches that cover the design review and are not sign-off rows, and fails on
 a miss that `signoff/pending` does not list. `bash .ci/run` does all of it the way CI does, and prints
-the number of cores, the summed CPU time of every simulation and the wall time. It stops at once
-on a machine with fewer than the six cores it needs.
+the number of cores, the summed CPU time of every simulation, the spread of the comparator
+thresholds over the forty quantizer samples and the wall time. It stops at once on a machine with
+fewer than the six cores it needs.
 
 Some runs do not fit in CI's two hours and are make targets whose results are recorded here:
 
@@ -136,5 +145,5 @@ Some runs do not fit in CI's two hours and are make targets whose results are re
 |---|---|---|
 | `make count` | the 8-cycle conversion at typical, slow_cold and fast_cold, for the solver cost a cycle | about 10 min a corner |
 | `make conv256` | the whole 256-cycle conversion at typical, without CI's cut | about 95 min; on this circuit it stops at 14.458 us |
-| `make quantizer-check` | the transistor adder against the quantizer bench's stand-in at every corner | about 1 h a corner |
-| `make crossed` | the block benches at four crossed corners (benches/crossed.toml) | about 40 min |
+| `make quantizer-draw` | the quantizer bench's forty samples at slow_cold from a second draw of the mismatch | about 340 min |
+| `make crossed` | the block benches at four crossed corners (benches/crossed.toml) | about 40 min before the quantizer bench took the transistor adder, which adds about 7 min a corner |

@@ -122,6 +122,12 @@ of each block's list.
 | phi2d fell with phi2 at every corner (-0.002 ns in review_clock at all four), so transmission gates on it would open with the top plates still on the summing nodes | phi2 and phi2d both fell straight from phi2_b | phi2d ends from a delay that reads phi2 itself (next rows) |
 | An inverter reading phi2 ahead of the phi2d gate put phi2d only 0.14 ns behind phi2 at fast_cold and 0.34 ns at slow_hot | two gate delays | not kept |
 | A low-threshold tap of the first delay (strong NMOS, weak PMOS) left phi2d_b rising only 0.9 ns before phi1 rose at fast_cold, and moved phi1 0.45 ns later at fast_cold and 0.9 ns at slow_hot | its gates loaded delay1, and its NMOS, just above threshold, discharged the next node slowly | not kept. A fourth delay, from phi2 itself (0.2/1.5 um PMOS charging its own node, then a 0.5 um and a 0.2 um stage) puts phi2d 1.2 ns (fast_cold) to 2.8 ns (slow_hot) behind phi2 and 2.3 to 5.1 ns ahead of phi1; phi2e and phi2e_b, which nothing used, are gone, so clock_phases has 60 MOS against 58 |
+| The quantizer bench searched each threshold with q from a stand-in fitted to the adder's output impedance, and its forty samples at slow_cold gave 17.25 mV, 0.75 mV inside the limit; the transistor adder, checked against it at slow_cold only and outside CI, put the negative thresholds 2.1 to 3.3 mV further out | ngspice draws the kit's mismatch in the order of a deck's devices, so those forty samples were one draw of many, and the stand-in read the negative thresholds low | the bench drives the eight comparators from the transistor adder on one q, with the bias cell, both vcm bootstrap cells and the strobe from clock_phases, and prints each threshold's offset; benches/threshold_spread.py gives the rms of all 320 beside the worst. The stand-in and its two review benches are gone. |
+| On a scratch bench of forty comparators at the +187.5 mV threshold, each its own mismatch draw, driven from ideal sources at slow_cold, the offset was 6.9 and 5.5 mV rms in two draws. With only one group of devices mismatched, the input pair gave 4.8 mV, the latch NMOS 4.0 mV, every other device together 1.8 mV and the capacitors alone 0.7 mV | q reaches the gates divided by about 2.5 (two q units against three units, the 20 fF kick, the 45 fF load and the pair's gates), so the pair's Vt mismatch of about 2 mV counts 2.5 times at q, and the latch NMOS conduct once the pair has gained only a few times | a 16 um2 pair (from 8) and 10 fF gate loads (from 45): 3.4 and 3.2 mV rms in two draws, a decision of 12 ns at slow_cold with 1 mV of overdrive (11 ns before) and the q plates no lower than 0 V after the decision with q at 430 mV |
+| Trials on the same scratch bench, not kept: no gate loads (4.5 mV rms with the 8 um2 pair, 3.3 and 2.9 with 16 um2), 24 and 32 um2 pairs, 8 um2 latch NMOS (4/2 um, 3.0 mV with the 16 um2 pair and no loads) | without gate loads the tail dragged the q plates to -40 mV after the decision with q at 430 mV. The 4/2 um latch NMOS slowed the decision from 11 to 16 ns and left both latch nodes under 0.6 V for 2 to 5 ns, so both set devices of the hold conducted at once. A larger pair gains little, because its own gate capacitance divides q further | the 16 um2 pair, 2/1 um latch NMOS and 10 fF loads of the row above |
+| A 42-cycle adder-driven search took 20 CPU minutes a sample at the project's reltol of 1e-4, about 800 for the forty samples. At 1e-3 with KLU, about half of that, most runs stopped with timestep too small, about 6 ns after a clk edge or about 20 ns after the falling edge as the comparators decided. With chgtol 1e-15 added, 3 of 12 runs still stopped, each 5.7 ns after a rising clk edge (signoff sim of 2026-12-21) | at the clk edges the conversions' open stop: the step grows to about 0.6 ns while clock_phases' first delay crosses its sharpening stage and a bootstrap cell's release node rises, and the next step diverges (ngspice names vrefp) | the search runs in one transient, the bisection done by behavioural sources (now four tests a comparator, 34 cycles, a 3 mV bracket), with reltol 1e-3, chgtol 1e-15 and KLU, and a source that drives nothing but puts a time point every 0.5 ns from 2 to 12 ns after each clk edge. The four decks that had stopped then ran through, and a sample's thresholds moved at most 0.06 mV against reltol 1e-4; with one sample a core a sample takes 6 to 7 minutes, and 8 at reltol 1e-4 (signoff sim of 2026-12-22). One run of the next 32 still stopped, right at a rising clk edge, so benches/quantizer.py runs a stopped sample once more at the project's reltol. Open: the clk-edge stop itself (review R25) |
+| In the adder-driven search 6 of the 31 samples that ran through left comparators undecided on one side, four of them in one sample | the mismatched adder puts its own offset on q, 19 to 20 mV in that sample, so the +/-21 mV window around the nominal command missed the thresholds | the commands are centred on the q that cycle 2 gives with no command (cycle 1's q is still settling from the operating point) |
+| With the commands so centred, one sample of forty on the first comparator still left comparator 5 reading 0 at all four tests, the last at 127.3 mV, 14.8 mV above nominal (signoff sim of 2026-12-21, run again alone with more nodes saved) | the store took q through a 4 ns follower while the command already subtracted the stored value, so the adder closed a loop around it and it settled at about half the offset: -4.6 mV, where q sat 10.2 to 11.3 mV under every later command; the window then reached only 15 mV above nominal | the bench samples q into one node and moves it into the command only after that cycle's strobe |
 
 ## Bootstrap
 
