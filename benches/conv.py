@@ -98,6 +98,7 @@ def deck(args, env):
     sel_msb = bus_msb_first("sel", 8)
     parents = "\n".join(f".include {ROOT}/cells/{p}.spice" for p in PARENTS)
     waves = " ".join(f"v({name})" for name in WAVES)
+    pace_corners = " ".join(f"{t / 2:g}n {t % 2}" for t in range(1, 22))
     if args.stop_cycles:
         sump, sumn = SUMMING_NODES
         ends = [(reset_cycles + c - 0.04) * PERIOD_NS for c in range(1, START_CYCLES + 1)]
@@ -171,6 +172,11 @@ Acode_out [d_done {half_logic}] [done {half_nodes}] from_logic
 * few ns after the rising clk edge, where phi2d falls and the phi1 bootstrap cells turn on, so
 * chgtol is 1e-15 until that edge is cured; it costs about 45% more iterations.
 .options reltol=1e-3 chgtol=1e-15 klu
+* Vpace drives nothing: its corners put a time point every 0.5 ns from 2 to 12 ns after every clk
+* edge, where clock_phases' first delay crosses its sharpening stage and the solver's step had grown
+* to 0.75 ns before the runs stopped. Its pattern restarts 1.5 ns after each edge: restarting on
+* the edge itself, where Vclk also has a corner, stopped conv128 at fast_cold right on an edge.
+Vpace pace 0 pwl(0 0 {pace_corners} {PERIOD_NS / 2}n 0) r=0 td=1.5n
 .save {saved} {waves} i(Vdd)
 {railed}
 .tran 0.5n {t_stop:.1f}n 0 {args.max_step}n uic

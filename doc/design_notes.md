@@ -46,6 +46,7 @@ of each block's list.
 | With chgtol 1e-15, conv128 at typical stopped at 26.177 us and the whole 256-cycle conversion (make conv256) at 14.458 us, both 5.1 ns after a rising clk edge (runs of 2026-12-21) | read from every node of the 1.958 us stop of the default-chgtol run: the accepted steps had grown to 0.6 and 0.75 ns while clock_phases' delay1 crossed its 0.5 um sharpening stage (soft1_b from 1.21 to 0.68 V over the last three points) and the vcm2 bootstrap cell's release node rose from 0.46 to 0.81 V; the next step diverged, and ngdebug names vrefp, the first node that turns NaN | open: the slow delay ramp and the cell's release ramp meet at that edge, and a smaller charge tolerance only shortens the steps into it |
 | A largest time step of 1 ns instead of 5 ns, with chgtol 1e-15, stopped conv128 at typical earlier, at 10.552 us (cycle 27), again 5.1 ns after a rising clk edge (signoff sim of 2026-12-21) | a cap on the step does not keep Newton from diverging at that edge | not kept |
 | Trial outside CI: conv128 at typical and at slow_hot with chgtol 1e-16 (signoff sim of 2026-12-21) | - | both had run 70 CPU minutes without a stop when this record was written, well past cycles 67 and 82 where the 1e-15 runs stopped, with no figure yet; chgtol 1e-16 costs about 40% more iterations (3656 a cycle at typical), so conv128 would take about 66 minutes alone |
+| With the 16 um2 comparator pair, conv_start at typical stopped at 3.130 us, 5.2 ns after a rising clk edge, so review R13 and R20 went unmeasured there; conv128 stopped at 35.943 us (typical), 28.133 us (slow_hot) and 8.597 us (fast_cold), 3.7 to 7.7 ns after a rising clk edge, and at 0.657 us at slow_cold, 71.5 ns after a falling one (.ci/run of 2026-12-22 on 867c70a) | the clk-edge stop of the rows above; a change anywhere in the circuit moves where it strikes | the conv decks take the quantizer bench's pacing source, which drives nothing and puts a time point every 0.5 ns from 2 to 12 ns after each clk edge. conv_start then ran at typical (2824 iterations a cycle, against 2580), slow_cold and fast_cold, with 0 decision errors. With the pattern restarting on the clk edge, where Vclk has its own corner, conv128 at fast_cold stopped right on a rising edge at 10.938 us; restarted 1.5 ns after the edge, conv128 converted at every corner: 45.98 ppm at typical, 16.63 at slow_hot, 20.73 at slow_cold and 15.19 at fast_cold, at 2809 to 3087 iterations a cycle (signoff sim of 2026-12-22). The cause of the stop itself is still open (review R25) |
 
 ## First integrator
 
