@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "quantizer.sp"
 FAST = ".options reltol=1e-3 chgtol=1e-15 klu"
 FIGURE = re.compile(r"^(threshold_mv_\d|threshold_offset_mv_\d|threshold_error_mv|offset_rms_mv) = \S+$", re.MULTILINE)
-STOP = re.compile(r"timestep too small; time = (\S+)", re.IGNORECASE)
+STOP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 
 def deck(fast):

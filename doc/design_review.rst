@@ -191,15 +191,16 @@ corner on the circuit of this tree.
        written with unit subcircuits.
      - conv benches print ``iterations_per_cycle`` and ``evaluations_per_cycle``: 3.42 M at
        typical and 3.47 M at slow_cold (907 MOS, 3769 and 3826 iterations) in the CI run of
-       2026-12-20, and 2.22 M at typical since R23 to R26 (859 MOS, 2580 iterations with chgtol
-       1e-15), against 1.3 M, open (R25). The stops moved with the strobe: every
+       2026-12-20, and 2.43 M at typical since R23 to R26 (859 MOS, 2824 iterations with chgtol
+       1e-15 and time points at the clk edges), against 1.3 M, open (R25). The stops moved with the strobe: every
        stop came where phi2d rose and the strobe fell together, so the strobe now falls 3 to 8 ns
        later. conv_start at typical and conv128 at slow_cold and fast_cold then ran through
        (88.5 and 103.5 ppm), slow_hot converted as before (45.4 ppm), and conv128 at typical stops
        at 8.035 us as the strobe falls, where the plates came back from the rails (R23: q's
        common mode dropped 212 to 308 mV behind the transistor adder; the 58 mV recorded before
-       is the dip at the strobe rise). With R23 to R26 and chgtol 1e-15 every conversion stops
-       instead 3.7 to 8.1 ns after a rising clk edge (R25, open).
+       is the dip at the strobe rise). With R23 to R26 and chgtol 1e-15 every conversion stopped
+       instead 3.7 to 8.1 ns after a rising clk edge; with a time point every 0.5 ns from 2 to
+       12 ns after each clk edge conv128 converts at every corner (R25).
    * - R20
      - The comparators reset at the end of phi2, so their kick landed on the adder after its reset
        and the summing nodes started phi1 at 0.18 V.
@@ -263,13 +264,17 @@ corner on the circuit of this tree.
      - The conv decks ran with the default chgtol once R23 and R24 were in. With the lean DAC unit
        and the new bootstrap cell they still stop 3.7 to 5.4 ns after a rising clk edge, where
        phi2d falls and the phi1 cells turn on (typical 1.958 us, fast_cold 3.910 us in
-       conv_start), so the decks use chgtol 1e-15 until that edge is cured.
+       conv_start), so the decks use chgtol 1e-15 until that edge is cured. A source that drives
+       nothing puts a time point every 0.5 ns from 2 to 12 ns after each clk edge.
      - ``conv_start`` prints ``iterations_per_cycle`` and ``evaluations_per_cycle`` at typical,
-       slow_cold and fast_cold: 2580 iterations and 2.22 M evaluations a cycle at typical with
-       chgtol 1e-15 (859 MOS), 3656 and 3.14 M with 1e-16, and 1761 and 1.51 M with the default
-       where a run went through (signoff sim of 2026-12-21); 2.24 and 2.33 M at slow_cold and
-       fast_cold. The 1.3 M budget is open. In the .ci/run of 2026-12-21 conv128 stopped at every
-       corner and conv256 at typical, 3.7 to 8.1 ns after a rising clk edge (open).
+       slow_cold and fast_cold: 2824 iterations and 2.43 M evaluations a cycle at typical with
+       chgtol 1e-15 and the clk-edge time points (859 MOS, signoff sim of 2026-12-22), 2580 and
+       2.22 M without those points, 3656 and 3.14 M with 1e-16, and 1761 and 1.51 M with the
+       default where a run went through (signoff sim of 2026-12-21). The 1.3 M budget is open.
+       Without the time points conv128 stopped at every corner, 3.7 to 8.1 ns after a rising clk
+       edge in the .ci/run of 2026-12-21; with them it converts at every corner
+       (15.19 to 45.98 ppm, .ci/run of 2026-12-22), while conv_start at fast_cold now stops at 1.385 us.
+       The edge itself is not cured (open).
    * - R26
      - Each DAC unit held 20 MOS, 14 of them sel buffering and phi2d gating, and phi2 and phi2d
        fell together, so a transmission gate on phi2d would give its channel charge to Cf.
@@ -335,11 +340,11 @@ corner on the circuit of this tree.
      - The q plate of gate_p is shorted to the q plate of gate_n, and the tap plates likewise.
      - ``comparator_thresholds``: forty mismatch samples at slow_cold in CI.
    * - R28
-     - One of forty slow_cold samples put a threshold 21.7 mV out behind the transistor adder; the
-       bench's own forty used a stand-in.
+     - Behind the transistor adder the first comparator's offset was 5.8 mV rms at slow_cold, so
+       18 mV was about 3.1 sigma; the bench used a stand-in.
      - serious
      - Pair 16 um2, 10 fF gate loads; the bench takes the adder.
-     - ``comparator_thresholds``; ``make quantizer-draw``.
+     - ``comparator_thresholds``: 3.72 mV rms, 11.03 mV worst in CI.
    * - S1
      - The output short of the integrator reset is bootstrapped, and a bootstrap cell recharges
        only while off. Held for milliseconds while rst_n is low at 105 C, the gate leaks away, the

@@ -29,8 +29,11 @@ doc/design_review.rst, and design failures met on the way in doc/design_notes.md
 ## Results
 
 Unless a row says otherwise, each figure comes from `signoff run signoff/chexel.toml` in a run of
-`.ci/run` of 2026-12-21 on a clean clone of commit fa62d92 (78 minutes wall time and 546 CPU
-minutes on 8 cores); later commits change only documents and the reasons in `signoff/pending`. The
+`.ci/run` of 2026-12-22 on a clean clone of commit 525c8a5 (110 minutes wall time, beside other
+simulations for its first 50 minutes, and 711 CPU minutes on 8 cores); later commits change only
+documents, comments, a log message of `benches/quantizer.py`, the reasons in `signoff/pending` and
+the cores that `.ci/run` asks for. That run's `make review` missed one figure that was then added to
+`signoff/pending`: conv_start stopped at fast_cold (review R24). The
 converter rows are simulated on the schematic with estimated wire loads. Rows that are not met or
 not built are listed with their reasons in `signoff/pending`.
 
@@ -44,17 +47,18 @@ not built are listed with their reasons in `signoff/pending`.
 | adder_cmfb_phase_margin (deg) | >= 45 | 111.2 | 112.2 | 115.7 | 110.1 | schematic, quantizer as load |
 | input_noise at 105 C (uVrms, estimate) | <= 30 | 20.1 | 19.9 | 19.9 | 20.6 | schematic, .noise |
 | bias_startup (us) | <= 20 | 0.05 | 0.05 | 0.04 | 0.04 | schematic, held core and ramps |
-| comparator_thresholds (mV, 40 samples) | <= 18 | | | not yet run in CI on this bench | | schematic, transistor adder |
-| dc_error_128 (ppm of full scale) | <= 200 | stopped at 26.177 us | stopped at 32.039 us | stopped at 49.615 us | stopped at 50.394 us | schematic (pending) |
-| dc_error_256 (ppm of full scale) | <= 100 | stopped at 14.458 us | | | | schematic (pending) |
-| analog_power (uW) | <= 650 | no figure (conv256 stopped) | | | | schematic (pending) |
+| comparator_thresholds (mV, 40 samples) | <= 18 | | | 11.03 (3.72 rms) | | schematic, transistor adder |
+| dc_error_128 (ppm of full scale) | <= 200 | 45.98 | 16.63 | 20.73 | 15.19 | schematic |
+| dc_error_256 (ppm of full scale) | <= 100 | cut at 30 minutes | | | | schematic (pending) |
+| analog_power (uW) | <= 650 | no figure (conv256 cut); 267.6 in conv128 | | | | schematic (pending) |
 | model, logic and flow rows | | not built | | | | pending |
 
 The drawn core holds the first OTA's gain: integrator_ota, integrator_dac and bias are drawn by
 `layout/core.py`, DRC clean and LVS matched, and the ota bench on their extracted netlists gives
 81.5, 73.2, 81.6 and 84.1 dB at typical, slow_hot, slow_cold and fast_cold
 (`signoff run signoff/chexel_core.toml`, SIGNOFF PASS in the same run). The drawn integrator_dac
-gives the converter an offset that fails dc_error_256 and dc_error_128. The extracted
+gives the converter an offset that fails dc_error_256 and dc_error_128; the table's conversions
+run on the schematic. The extracted
 integrator_dac fails both rows on its own: with no input and a balanced code its integrator
 drifts every cycle, because the drawn array couples phi2, reset, the bottom plates and the
 outputs unequally onto the two top plates and summing nodes. The DAC is redrawn for the
@@ -79,7 +83,12 @@ threshold spread. The pair is 16 um2 a side and each gate carries only a 10 fF l
 the offset from 6.9 and 5.5 mV rms to 3.4 and 3.2 mV rms in two draws of a scratch bench of forty
 comparators at slow_cold (doc/design_notes.md). The quantizer bench searches the thresholds with
 the transistor adder driving all eight comparators on one q, and `.ci/run` prints the rms offset of
-the 320 thresholds of its forty samples beside the worst (`benches/threshold_spread.py`).
+the 320 thresholds of its forty samples beside the worst (`benches/threshold_spread.py`): 3.72 mV rms
+and 11.03 mV worst in CI's draw. The first 26 samples of the second draw (`make quantizer-draw`,
+signoff sim of 2026-12-22, cut there for time) give 3.74 mV rms and 10.93 mV worst. On the same bench
+the first comparator gave 5.83 mV rms and 15.95 mV worst over 23 of the first 24 samples of CI's
+draw, and the 24th stopped at both reltols; the bench has not yet been seen to miss the limit on it
+(`signoff/pending`).
 
 Each bootstrap cell now makes its own trailing complement and holds the boost capacitor's bottom
 plate through both edges: -57 and -30 mV at fast_cold and slow_cold, where the first cell let it
@@ -90,23 +99,24 @@ ends 1.2 to 2.8 ns after phi2, so the gates open after the top plates. The noise
 the comparators' second outputs. The converter has 859 MOS against 907.
 
 With the default charge tolerance the converter stops 3.7 to 5.4 ns after a rising clk edge at
-typical and fast_cold, so the conv decks use chgtol 1e-15. That costs 2580, 2612 and 2717 Newton
-iterations a cycle at typical, slow_cold and fast_cold, 2.22 to 2.33 M device evaluations against
-the 1.3 M budget and about 22 CPU seconds a cycle (conv_start in `make review`), against 3770
-iterations, 3.4 M and 39 s before. Even so, every conversion of the .ci/run of 2026-12-21 on
-fa62d92 stopped with "timestep too
-small" 3.7 to 8.1 ns after a rising clk edge: conv128 in cycles 67, 82, 127 and 129 of typical,
-slow_hot, slow_cold and fast_cold, and conv256 in cycle 37. In the one stop read node by node the
-solver's step had grown to 0.75 ns while the clock generator's first delay crossed its sharpening
-stage and a bootstrap cell's release node was still rising (doc/design_notes.md). The previous
-circuit converted at slow_hot, slow_cold and fast_cold (45.4, 88.5 and 103.5 ppm) with chgtol
-1e-16, which costs about 40% more iterations. The per-cycle integrator error is 0.022 mV at typical
-and 0.035 mV at fast_cold against 0.01 mV (review R14 and R26, open).
+typical and fast_cold, so the conv decks use chgtol 1e-15. Even so, every conversion of the .ci/run
+of 2026-12-21 on fa62d92 stopped with "timestep too small" 3.7 to 8.1 ns after a rising clk edge. In
+the one stop read node by node the solver's step had grown to 0.75 ns while the clock generator's
+first delay crossed its sharpening stage and a bootstrap cell's release node was still rising
+(doc/design_notes.md). The conv decks now hold a source that drives nothing and puts a time point
+every 0.5 ns from 2 to 12 ns after each clk edge, and conv128 converts at every corner. That costs
+2824 Newton iterations a cycle at typical in conv_start, 2.43 M device evaluations against the
+1.3 M budget and about 18 CPU seconds a cycle (signoff sim of 2026-12-22), against 2580
+iterations without the time points, and 3770 iterations, 3.4 M and 39 s on the previous circuit. The
+stop itself is not cured (review R25). The per-cycle integrator error is 0.021 mV at typical and
+0.035 mV at fast_cold against 0.01 mV (review R14 and R26, open).
 
-CI needs six cores: its simulations summed to 546 CPU minutes in the run of 2026-12-21, which fit
-inside 110 minutes of wall time only on six or more, so `.ci/run` stops at once on a machine with
-fewer. On 8 cores it took 78 minutes. The forty quantizer samples now drive q from the transistor
-adder at about 7 CPU minutes each, and 8 more for one that stops and runs again, against 8 before.
+CI needs seven cores: its simulations summed to 711 CPU minutes in the run of 2026-12-22, which fit
+inside 110 minutes of wall time only on seven or more, so `.ci/run` stops at once on a machine with
+fewer. On 8 cores it took 110 minutes, beside other simulations for its first 50. The four
+conversions of conv128 now run all their cycles, about 45 minutes each beside the rest of CI, and
+the forty quantizer samples drive q from the transistor adder at 7 to 9 CPU minutes each, and 8 more
+for one that stops and runs again.
 
 The crossed corners (`make crossed`, signoff sim of 2026-12-21, run on the first comparator with
 the quantizer bench's adder stand-in) hold every block row they carry: first OTA 69.9 to 81.8 dB and at least 74.2 deg, adder margin 50.9 to 55.6 deg,
@@ -137,13 +147,13 @@ gain on the extracted netlists), and `make layout-png` redraws its pictures in d
 a miss that `signoff/pending` does not list. `bash .ci/run` does all of it the way CI does, and prints
 the number of cores, the summed CPU time of every simulation, the spread of the comparator
 thresholds over the forty quantizer samples and the wall time. It stops at once on a machine with
-fewer than the six cores it needs.
+fewer than the seven cores it needs.
 
 Some runs do not fit in CI's two hours and are make targets whose results are recorded here:
 
 | target | what it runs | CPU time |
 |---|---|---|
 | `make count` | the 8-cycle conversion at typical, slow_cold and fast_cold, for the solver cost a cycle | about 10 min a corner |
-| `make conv256` | the whole 256-cycle conversion at typical, without CI's cut | about 95 min; on this circuit it stops at 14.458 us |
+| `make conv256` | the whole 256-cycle conversion at typical, without CI's cut | about 80 min; not yet run with the clk-edge time points (it stopped at 14.458 us without them) |
 | `make quantizer-draw` | the quantizer bench's forty samples at slow_cold from a second draw of the mismatch | about 340 min |
 | `make crossed` | the block benches at four crossed corners (benches/crossed.toml) | about 40 min before the quantizer bench took the transistor adder, which adds about 7 min a corner |

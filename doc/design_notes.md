@@ -46,7 +46,7 @@ of each block's list.
 | With chgtol 1e-15, conv128 at typical stopped at 26.177 us and the whole 256-cycle conversion (make conv256) at 14.458 us, both 5.1 ns after a rising clk edge (runs of 2026-12-21) | read from every node of the 1.958 us stop of the default-chgtol run: the accepted steps had grown to 0.6 and 0.75 ns while clock_phases' delay1 crossed its 0.5 um sharpening stage (soft1_b from 1.21 to 0.68 V over the last three points) and the vcm2 bootstrap cell's release node rose from 0.46 to 0.81 V; the next step diverged, and ngdebug names vrefp, the first node that turns NaN | open: the slow delay ramp and the cell's release ramp meet at that edge, and a smaller charge tolerance only shortens the steps into it |
 | A largest time step of 1 ns instead of 5 ns, with chgtol 1e-15, stopped conv128 at typical earlier, at 10.552 us (cycle 27), again 5.1 ns after a rising clk edge (signoff sim of 2026-12-21) | a cap on the step does not keep Newton from diverging at that edge | not kept |
 | Trial outside CI: conv128 at typical and at slow_hot with chgtol 1e-16 (signoff sim of 2026-12-21) | - | both had run 70 CPU minutes without a stop when this record was written, well past cycles 67 and 82 where the 1e-15 runs stopped, with no figure yet; chgtol 1e-16 costs about 40% more iterations (3656 a cycle at typical), so conv128 would take about 66 minutes alone |
-| With the 16 um2 comparator pair, conv_start at typical stopped at 3.130 us, 5.2 ns after a rising clk edge, so review R13 and R20 went unmeasured there; conv128 stopped at 35.943 us (typical), 28.133 us (slow_hot) and 8.597 us (fast_cold), 3.7 to 7.7 ns after a rising clk edge, and at 0.657 us at slow_cold, 71.5 ns after a falling one (.ci/run of 2026-12-22 on 867c70a) | the clk-edge stop of the rows above; a change anywhere in the circuit moves where it strikes | the conv decks take the quantizer bench's pacing source, which drives nothing and puts a time point every 0.5 ns from 2 to 12 ns after each clk edge. conv_start then ran at typical (2824 iterations a cycle, against 2580), slow_cold and fast_cold, with 0 decision errors. With the pattern restarting on the clk edge, where Vclk has its own corner, conv128 at fast_cold stopped right on a rising edge at 10.938 us; restarted 1.5 ns after the edge, conv128 converted at every corner: 45.98 ppm at typical, 16.63 at slow_hot, 20.73 at slow_cold and 15.19 at fast_cold, at 2809 to 3087 iterations a cycle (signoff sim of 2026-12-22). The cause of the stop itself is still open (review R25) |
+| With the 16 um2 comparator pair, conv_start at typical stopped at 3.130 us, 5.2 ns after a rising clk edge, so review R13 and R20 went unmeasured there; conv128 stopped at 35.943 us (typical), 28.133 us (slow_hot) and 8.597 us (fast_cold), 3.7 to 7.7 ns after a rising clk edge, and at 0.657 us at slow_cold, 71.5 ns after a falling one (.ci/run of 2026-12-22 on 867c70a) | the clk-edge stop of the rows above; a change anywhere in the circuit moves where it strikes | the conv decks take the quantizer bench's pacing source, which drives nothing and puts a time point every 0.5 ns from 2 to 12 ns after each clk edge. conv_start then ran at typical (2824 iterations a cycle, against 2580), slow_cold and fast_cold, with 0 decision errors. With the pattern restarting on the clk edge, where Vclk has its own corner, conv128 at fast_cold stopped right on a rising edge at 10.938 us; restarted 1.5 ns after the edge, conv128 converted at every corner: 45.98 ppm at typical, 16.63 at slow_hot, 20.73 at slow_cold and 15.19 at fast_cold, at 2809 to 3087 iterations a cycle (signoff sim of 2026-12-22, the same in the .ci/run of 2026-12-22 on 525c8a5). In that CI run conv_start at fast_cold, which had run through with the first pattern, stopped at 1.385 us, 18 ns after a falling clk edge (listed as review R24). The cause of the stop itself is still open (review R25) |
 
 ## First integrator
 
@@ -126,9 +126,10 @@ of each block's list.
 | The quantizer bench searched each threshold with q from a stand-in fitted to the adder's output impedance, and its forty samples at slow_cold gave 17.25 mV, 0.75 mV inside the limit; the transistor adder, checked against it at slow_cold only and outside CI, put the negative thresholds 2.1 to 3.3 mV further out | ngspice draws the kit's mismatch in the order of a deck's devices, so those forty samples were one draw of many, and the stand-in read the negative thresholds low | the bench drives the eight comparators from the transistor adder on one q, with the bias cell, both vcm bootstrap cells and the strobe from clock_phases, and prints each threshold's offset; benches/threshold_spread.py gives the rms of all 320 beside the worst. The stand-in and its two review benches are gone. |
 | On a scratch bench of forty comparators at the +187.5 mV threshold, each its own mismatch draw, driven from ideal sources at slow_cold, the offset was 6.9 and 5.5 mV rms in two draws. With only one group of devices mismatched, the input pair gave 4.8 mV, the latch NMOS 4.0 mV, every other device together 1.8 mV and the capacitors alone 0.7 mV | q reaches the gates divided by about 2.5 (two q units against three units, the 20 fF kick, the 45 fF load and the pair's gates), so the pair's Vt mismatch of about 2 mV counts 2.5 times at q, and the latch NMOS conduct once the pair has gained only a few times | a 16 um2 pair (from 8) and 10 fF gate loads (from 45): 3.4 and 3.2 mV rms in two draws, a decision of 12 ns at slow_cold with 1 mV of overdrive (11 ns before) and the q plates no lower than 0 V after the decision with q at 430 mV |
 | Trials on the same scratch bench, not kept: no gate loads (4.5 mV rms with the 8 um2 pair, 3.3 and 2.9 with 16 um2), 24 and 32 um2 pairs, 8 um2 latch NMOS (4/2 um, 3.0 mV with the 16 um2 pair and no loads) | without gate loads the tail dragged the q plates to -40 mV after the decision with q at 430 mV. The 4/2 um latch NMOS slowed the decision from 11 to 16 ns and left both latch nodes under 0.6 V for 2 to 5 ns, so both set devices of the hold conducted at once. A larger pair gains little, because its own gate capacitance divides q further | the 16 um2 pair, 2/1 um latch NMOS and 10 fF loads of the row above |
-| A 42-cycle adder-driven search took 20 CPU minutes a sample at the project's reltol of 1e-4, about 800 for the forty samples. At 1e-3 with KLU, about half of that, most runs stopped with timestep too small, about 6 ns after a clk edge or about 20 ns after the falling edge as the comparators decided. With chgtol 1e-15 added, 3 of 12 runs still stopped, each 5.7 ns after a rising clk edge (signoff sim of 2026-12-21) | at the clk edges the conversions' open stop: the step grows to about 0.6 ns while clock_phases' first delay crosses its sharpening stage and a bootstrap cell's release node rises, and the next step diverges (ngspice names vrefp) | the search runs in one transient, the bisection done by behavioural sources (now four tests a comparator, 34 cycles, a 3 mV bracket), with reltol 1e-3, chgtol 1e-15 and KLU, and a source that drives nothing but puts a time point every 0.5 ns from 2 to 12 ns after each clk edge. The four decks that had stopped then ran through, and a sample's thresholds moved at most 0.06 mV against reltol 1e-4; with one sample a core a sample takes 6 to 7 minutes, and 8 at reltol 1e-4 (signoff sim of 2026-12-22). One run of the next 32 still stopped, right at a rising clk edge, so benches/quantizer.py runs a stopped sample once more at the project's reltol. Open: the clk-edge stop itself (review R25) |
+| A 42-cycle adder-driven search took 20 CPU minutes a sample at the project's reltol of 1e-4, about 800 for the forty samples. At 1e-3 with KLU, about half of that, most runs stopped with timestep too small, about 6 ns after a clk edge or about 20 ns after the falling edge as the comparators decided. With chgtol 1e-15 added, 3 of 12 runs still stopped, each 5.7 ns after a rising clk edge (signoff sim of 2026-12-21) | at the clk edges the conversions' open stop: the step grows to about 0.6 ns while clock_phases' first delay crosses its sharpening stage and a bootstrap cell's release node rises, and the next step diverges (ngspice names vrefp) | the search runs in one transient, the bisection done by behavioural sources (now four tests a comparator, 34 cycles, a 3 mV bracket), with reltol 1e-3, chgtol 1e-15 and KLU, and a source that drives nothing but puts a time point every 0.5 ns from 2 to 12 ns after each clk edge. The four decks that had stopped then ran through, and a sample's thresholds moved at most 0.06 mV against reltol 1e-4; with one sample a core a sample takes 6 to 7 minutes, and 8 at reltol 1e-4 (signoff sim of 2026-12-22). One run of the next 32 still stopped, right at a rising clk edge, so benches/quantizer.py runs a stopped sample once more at the project's reltol; in the .ci/run of 2026-12-22 on 867c70a 4 of the 40 samples stopped at 1e-3, 27 to 29 ns after a falling clk edge, and ran through at 1e-4. Open: the clk-edge stop itself (review R25) |
 | In the adder-driven search 6 of the 31 samples that ran through left comparators undecided on one side, four of them in one sample | the mismatched adder puts its own offset on q, 19 to 20 mV in that sample, so the +/-21 mV window around the nominal command missed the thresholds | the commands are centred on the q that cycle 2 gives with no command (cycle 1's q is still settling from the operating point) |
 | With the commands so centred, one sample of forty on the first comparator still left comparator 5 reading 0 at all four tests, the last at 127.3 mV, 14.8 mV above nominal (signoff sim of 2026-12-21, run again alone with more nodes saved) | the store took q through a 4 ns follower while the command already subtracted the stored value, so the adder closed a loop around it and it settled at about half the offset: -4.6 mV, where q sat 10.2 to 11.3 mV under every later command; the window then reached only 15 mV above nominal | the bench samples q into one node and moves it into the command only after that cycle's strobe |
+| The first comparator (8/1 um pair, 45 fF gate loads) on this bench, first draw: 23 of the first 24 samples gave 5.83 mV rms over their 184 thresholds and a worst threshold of +15.95 mV (comparator 5 of sample 12), inside the 18 mV limit; sample 24 stopped with timestep too small at reltol 1e-3 and again at 1e-4 (signoff sim of 2026-12-22, cut there for time) | each deck draws its own samples (R28). At 5.8 mV rms the limit is about 3.1 sigma, so a set of forty misses with a probability near 40%, and this draw had not missed where it was cut | the bench has not yet been seen to miss the limit on the first comparator; a second draw on it is not run (signoff/pending). The 16 um2 pair gives 3.72 mV rms in CI's draw |
 
 ## Bootstrap
 
