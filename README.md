@@ -31,8 +31,9 @@ doc/design_review.rst, and design failures met on the way in doc/design_notes.md
 Unless a row says otherwise, each figure comes from `signoff run signoff/chexel.toml` in a run of
 `.ci/run` of 2026-12-22 on a clean clone of commit 525c8a5 (110 minutes wall time, beside other
 simulations for its first 50 minutes, and 711 CPU minutes on 8 cores); later commits change only
-documents, comments, a log message of `benches/quantizer.py`, the reasons in `signoff/pending` and
-the cores that `.ci/run` asks for. That run's `make review` missed one figure that was then added to
+documents, comments, a log message of `benches/quantizer.py`, the reasons in `signoff/pending`,
+the cores that `.ci/run` asks for, and conv256's time-out in CI, which signoff's patience of 3 had
+made 90 minutes in that run (now 30). That run's `make review` missed one figure that was then added to
 `signoff/pending`: conv_start stopped at fast_cold (review R24). The
 converter rows are simulated on the schematic with estimated wire loads. Rows that are not met or
 not built are listed with their reasons in `signoff/pending`.
