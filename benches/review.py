@@ -48,6 +48,9 @@ TARGETS = [
     ("R24", "conv_start", "fast_cold", "decision_errors", "max", 0),
     ("R25", "conv_start", "typical", "evaluations_per_cycle", "max", 1.3e6),
     ("R26", "conv_start", "fast_cold", "integrator_error_mv_abs", "max", 0.01),
+    # comparator 4 of one mismatch draw at slow_cold, after a 0 and after a 1, against the 18 mV
+    # of comparator_thresholds
+    ("R29", "review_threshold_draw", "slow_cold", "threshold_error_mv", "max", 18),
     ("C1", "review_bootstrap", "slow_cold", "vgs_on_mv_L060", "min", 700),
     ("C4", "review_clock", "typical", "gate_open_after_phi2_ns", "min", 0.5),
     ("C4", "review_clock", "slow_hot", "gate_open_after_phi2_ns", "min", 0.5),

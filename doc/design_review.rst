@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 specification (R1 to R12). The first transistor landing was reviewed again from its netlists, short
 block benches and whole-converter waveforms (R13 to R22), and the corners work once more from its records, scratch
 benches and the simulator's source (R23 to R27, with C1 to C7 from a reading of the changed plan),
-and R28 from a mismatch run of the comparators behind the transistor adder.
+and R28 and R29 from mismatch runs of the comparators behind the transistor adder.
 Each finding below has a failing case, a
 severity, the change made to the design and the test or run in this project that covers it. A
 later reading of the plan added the cases marked S. Where a run is still missing or misses its
@@ -345,6 +345,12 @@ corner on the circuit of this tree.
      - serious
      - Pair 16 um2, 10 fF gate loads; the bench takes the adder.
      - ``comparator_thresholds``: 3.72 mV rms, 11.03 mV worst in CI.
+   * - R29
+     - In another device order, seed 36 at slow_cold put comparator 4's threshold 18.55 mV from
+       nominal.
+     - serious
+     - Open: pair 32 um2 and latch NMOS 4 um2 gave 14.85 mV but stopped conv128 at typical.
+     - ``make review``: review_threshold_draw, listed in ``signoff/pending``.
    * - S1
      - The output short of the integrator reset is bootstrapped, and a bootstrap cell recharges
        only while off. Held for milliseconds while rst_n is low at 105 C, the gate leaks away, the

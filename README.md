@@ -86,7 +86,10 @@ comparators at slow_cold (doc/design_notes.md). The quantizer bench searches the
 the transistor adder driving all eight comparators on one q, and `.ci/run` prints the rms offset of
 the 320 thresholds of its forty samples beside the worst (`benches/threshold_spread.py`): 3.72 mV rms
 and 11.03 mV worst in CI's draw. The first 26 samples of the second draw (`make quantizer-draw`,
-signoff sim of 2026-12-22, cut there for time) give 3.74 mV rms and 10.93 mV worst. On the same bench
+signoff sim of 2026-12-22, cut there for time) give 3.74 mV rms and 10.93 mV worst. ngspice draws the
+mismatch in device order, so another deck holds other samples. In review_threshold_draw's order
+(the clock buffer, clock_phases and the quantizer ahead of the adder) comparator 4 of seed 36 lies
+18.55 mV from nominal after a 0 and 18.18 mV after a 1 (review R29, open in `signoff/pending`). On the same bench
 the first comparator gave 5.83 mV rms and 15.95 mV worst over 23 of the first 24 samples of CI's
 draw, and the 24th stopped at both reltols; the bench has not yet been seen to miss the limit on it
 (`signoff/pending`).
