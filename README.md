@@ -33,7 +33,7 @@ Unless a row says otherwise, each figure comes from `signoff run signoff/chexel.
 simulations for its first 50 minutes, and 711 CPU minutes on 8 cores); later commits change only
 documents, comments, a log message of `benches/quantizer.py`, the reasons in `signoff/pending`,
 the cores that `.ci/run` asks for, and conv256's time-out in CI, which signoff's patience of 3 had
-made 90 minutes in that run (now 30). That run's `make review` missed one figure that was then added to
+made 90 minutes in that run (now 30), and add the review run review_threshold_draw (review R29). That run's `make review` missed one figure that was then added to
 `signoff/pending`: conv_start stopped at fast_cold (review R24). The
 converter rows are simulated on the schematic with estimated wire loads. Rows that are not met or
 not built are listed with their reasons in `signoff/pending`.
