@@ -29,12 +29,9 @@ doc/design_review.rst, and design failures met on the way in doc/design_notes.md
 ## Results
 
 Unless a row says otherwise, each figure comes from `signoff run signoff/chexel.toml` in a run of
-`.ci/run` of 2026-12-22 on a clean clone of commit 525c8a5 (110 minutes wall time, beside other
-simulations for its first 50 minutes, and 711 CPU minutes on 8 cores); later commits change only
-documents, comments, a log message of `benches/quantizer.py`, the reasons in `signoff/pending`,
-the cores that `.ci/run` asks for, and conv256's time-out in CI, which signoff's patience of 3 had
-made 90 minutes in that run (now 30), and add the review run review_threshold_draw (review R29). That run's `make review` missed one figure that was then added to
-`signoff/pending`: conv_start stopped at fast_cold (review R24). The
+`.ci/run` of 2026-12-22 on a clean clone of commit 563b17c (60 minutes wall time and 398 CPU
+minutes on 8 cores, with conv256 cut at 30 minutes); later commits change only documents. That
+run's `make review` missed only figures listed in `signoff/pending`. The
 converter rows are simulated on the schematic with estimated wire loads. Rows that are not met or
 not built are listed with their reasons in `signoff/pending`.
 
@@ -115,9 +112,10 @@ iterations without the time points, and 3770 iterations, 3.4 M and 39 s on the p
 stop itself is not cured (review R25). The per-cycle integrator error is 0.021 mV at typical and
 0.035 mV at fast_cold against 0.01 mV (review R14 and R26, open).
 
-CI needs seven cores: its simulations summed to 711 CPU minutes in the run of 2026-12-22, which fit
-inside 110 minutes of wall time only on seven or more, so `.ci/run` stops at once on a machine with
-fewer. On 8 cores it took 110 minutes, beside other simulations for its first 50. The four
+`.ci/run` asks for seven cores and stops at once on a machine with fewer. That count comes from a
+run of 2026-12-22 whose simulations summed to 711 CPU minutes, with conv256 running 90 minutes.
+With conv256 cut at 30 minutes, the run on 563b17c summed 398 CPU minutes and took 60 minutes on
+8 cores, so the count is not yet set again from it. The four
 conversions of conv128 now run all their cycles, about 45 minutes each beside the rest of CI, and
 the forty quantizer samples drive q from the transistor adder at 7 to 9 CPU minutes each, and 8 more
 for one that stops and runs again.

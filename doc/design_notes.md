@@ -131,7 +131,7 @@ of each block's list.
 | With the commands so centred, one sample of forty on the first comparator still left comparator 5 reading 0 at all four tests, the last at 127.3 mV, 14.8 mV above nominal (signoff sim of 2026-12-21, run again alone with more nodes saved) | the store took q through a 4 ns follower while the command already subtracted the stored value, so the adder closed a loop around it and it settled at about half the offset: -4.6 mV, where q sat 10.2 to 11.3 mV under every later command; the window then reached only 15 mV above nominal | the bench samples q into one node and moves it into the command only after that cycle's strobe |
 | The first comparator (8/1 um pair, 45 fF gate loads) on this bench, first draw: 23 of the first 24 samples gave 5.83 mV rms over their 184 thresholds and a worst threshold of +15.95 mV (comparator 5 of sample 12), inside the 18 mV limit; sample 24 stopped with timestep too small at reltol 1e-3 and again at 1e-4 (signoff sim of 2026-12-22, cut there for time) | each deck draws its own samples (R28). At 5.8 mV rms the limit is about 3.1 sigma, so a set of forty misses with a probability near 40%, and this draw had not missed where it was cut | the bench has not yet been seen to miss the limit on the first comparator; a second draw on it is not run (signoff/pending). The 16 um2 pair gives 3.72 mV rms in CI's draw |
 | In a deck with the kit devices in another order (the clock's kit buffer, clock_phases, the ladder, comparators 0 to 7, the kit logic loads, then the adder and its cells), ngspice seed 36 at slow_cold put comparator 4's threshold 18.55 mV below nominal after a 0 and 18.18 mV after a 1, against 18 mV (review_threshold_draw, signoff sim of 2026-12-22); CI's draw of forty had 11.03 mV worst | ngspice draws the mismatch in device order, so each deck holds its own forty samples. This one gives the 16 um2 pair Vt shifts of +3.34 and -3.16 mV, 4.7 sigma of their difference, and a mV on one pair gate moves the threshold 2.14 mV at q. The latch NMOS draws (+4.63 and -2.36 mV) add about 0.5 mV a mV, 3.6 mV in all. Sensitivities from a scratch bench of one comparator from ideal sources at slow_cold, a source in series with one gate | open. A 32/1 um pair (four fingers) and 4/1 um latch NMOS gave 14.85 mV after a 0 and 14.43 mV after a 1 on the same draw, 2.97 mV rms and 8.76 mV worst over the quantizer bench's forty samples, and unchanged adder margins, but conv128 at typical stopped with timestep too small at 21.307 us, 18 ns after a falling clk edge, while slow_hot, slow_cold and fast_cold converted at 17.65, 20.73 and 14.16 ppm (signoff sims of 2026-12-22). So the 16 um2 pair and 2/1 um latch NMOS stay, and the bench stays as review R29, listed in signoff/pending |
-| Attempts on that draw, and what the scratch bench gave for them | a larger pair divides q further only a little, because it is nearly off while the plates share their charge: 2.14 at 16 um2, 2.22 at 32, 2.45 at 48 and 2.72 at 64 um2. The latch NMOS weigh more behind a larger pair, 0.51 to 0.58 and 0.74 mV a mV. After a 0 the threshold lies about 0.4 mV lower in q than after a 1, so each decision makes the opposite one slightly more likely | 32 um2 pair alone: 15.97 mV; 32 um2 pair with 4 um2 latch NMOS: 14.85 mV (the row above); 48 um2 pair with 4 um2 latch NMOS: 14.11 mV. Only the second ran through the conversions. On the scratch bench a decision at 1 mV overdrive at slow_cold takes 12.9 ns with the 16 um2 pair, 15.5 ns with the 32 um2 pair and 17.5 ns with the 32 um2 pair and 4 um2 latch NMOS, and the two latch nodes are never below 0.6 V at once |
+| Attempts on that draw, and what the scratch bench gave for them | a larger pair divides q further only a little, because it is nearly off while the plates share their charge: 2.14 at 16 um2, 2.22 at 32, 2.45 at 48 and 2.72 at 64 um2. The latch NMOS weigh more behind a larger pair, 0.51 to 0.58 and 0.74 mV a mV. After a 0 the threshold lies about 0.4 mV lower in q than after a 1, so each decision makes the opposite one slightly more likely | 32 um2 pair alone: 15.97 mV; 32 um2 pair with 4 um2 latch NMOS: 14.85 mV (the row above); 48 um2 pair with 4 um2 latch NMOS: 14.11 mV. The 32 um2 pair alone converted in conv128 at typical (44.95 ppm) and fast_cold (14.16 ppm), but is not yet run at slow_hot or slow_cold, on the quantizer bench or through CI (signoff sims of 2026-12-22). On the scratch bench a decision at 1 mV overdrive at slow_cold takes 12.9 ns with the 16 um2 pair, 15.5 ns with the 32 um2 pair and 17.5 ns with the 32 um2 pair and 4 um2 latch NMOS, and the two latch nodes are never below 0.6 V at once |
 
 ## Bootstrap
 
