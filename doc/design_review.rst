@@ -349,8 +349,9 @@ corner on the circuit of this tree.
      - In another device order, seed 36 at slow_cold put comparator 4's threshold 18.55 mV from
        nominal.
      - serious
-     - Open: pair 32 um2 and latch NMOS 4 um2 gave 14.85 mV but stopped conv128 at typical.
-     - ``make review``: review_threshold_draw, listed in ``signoff/pending``.
+     - Open: 32 um2 pair, 4 um2 latch NMOS: 14.85 mV, but conv128 stopped at typical (signoff sims
+       2026-12-22).
+     - ``make review``, CI of 563b17c.
    * - S1
      - The output short of the integrator reset is bootstrapped, and a bootstrap cell recharges
        only while off. Held for milliseconds while rst_n is low at 105 C, the gate leaks away, the
